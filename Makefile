@@ -1,0 +1,43 @@
+CONFIG := signoff/scarlet_cone.toml
+CORNERS := tt slow_cold fast_hot
+ROW_BENCHES := function dc_sweep bandwidth overshoot stability noise supply startup
+CHAR_BENCHES := char_feedback char_noise
+BLOCK_BENCHES := block_bias_ref block_loop_amp block_follower
+
+.PHONY: test main signoff char blocks powerup cases
+
+# tcltest suite of the measurement code
+test:
+	tclsh tests/all.tcl
+
+# every row bench on the whole IP at the typical corner, without mismatch
+main:
+	@for bench in $(ROW_BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+# the whole sign-off, as CI runs it
+signoff:
+	signoff run $(CONFIG)
+
+# single-device measurements behind the budgets, at every corner
+char:
+	@for bench in $(CHAR_BENCHES); do for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	done; done
+
+# block benches, at every corner
+blocks:
+	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	done; done
+
+# recovery of OUT after power-up at 1 nA and 10 nA, at every corner
+powerup:
+	@for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) powerup --corner $$corner --at iph=1e-9,1e-8 || exit 1; \
+	done
+
+# synthetic sweeps of the log fit tests
+cases:
+	tclsh tests/cases/make_cases.tcl

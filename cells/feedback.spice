@@ -1,0 +1,43 @@
+.subckt feedback VDD VSS PD VG RANGE
+
+* RANGE DECODE
+XINVP RANGE_B RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XINVN RANGE_B RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* RANGE L FEEDBACK
+* 11.9 um2 for flicker, W/L 4.1 keeps 100 nA near weak inversion
+XMFBL VDD GATE_L PD VSS sky130_fd_pr__nfet_01v8 w=7 l=1.7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* RANGE H FEEDBACK, ten units of Mfb_L
+XMFBH0 VDD GATE_H PD VSS sky130_fd_pr__nfet_01v8 w=7 l=1.7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMFBH1 VDD GATE_H PD VSS sky130_fd_pr__nfet_01v8 w=7 l=1.7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMFBH2 VDD GATE_H PD VSS sky130_fd_pr__nfet_01v8 w=7 l=1.7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMFBH3 VDD GATE_H PD VSS sky130_fd_pr__nfet_01v8 w=7 l=1.7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMFBH4 VDD GATE_H PD VSS sky130_fd_pr__nfet_01v8 w=7 l=1.7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMFBH5 VDD GATE_H PD VSS sky130_fd_pr__nfet_01v8 w=7 l=1.7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMFBH6 VDD GATE_H PD VSS sky130_fd_pr__nfet_01v8 w=7 l=1.7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMFBH7 VDD GATE_H PD VSS sky130_fd_pr__nfet_01v8 w=7 l=1.7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMFBH8 VDD GATE_H PD VSS sky130_fd_pr__nfet_01v8 w=7 l=1.7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMFBH9 VDD GATE_H PD VSS sky130_fd_pr__nfet_01v8 w=7 l=1.7 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* GATE SELECT
+* lvt pair so that one side conducts over the whole VG swing at 1.62 V
+XTGLN VG RANGE_B GATE_L VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTGLP VG RANGE GATE_L VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sized for a gate RC below 1 ns with Mfb_H
+XTGHN VG RANGE GATE_H VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTGHP VG RANGE_B GATE_H VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* idle gate held off
+XOFFL GATE_L RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XOFFH GATE_H RANGE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* LOOP COMPENSATION
+* The loop amplifier's gain is near 30 in this kit, twice what the phase margin
+* at the top of range H allows. This MIM capacitor from VG to the photodiode
+* node adds a zero at kappa*g_s/C, which holds the margin above 50 degrees at
+* 1 uA and costs bandwidth at 10 nA (about 40 kHz instead of 120 kHz).
+* Top plate on VG, bottom plate on the photodiode node.
+XCF VG PD sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+
+.ends feedback

@@ -1,0 +1,134 @@
+#!/usr/bin/env tclsh
+# Least-squares fit of V against ln(I) for a photocurrent sweep.
+#
+# usage: tclsh tools/logfit.tcl ?--points N? FILE
+#
+# FILE holds one point a line, "current voltage" (amps, volts), as ngspice's
+# wrdata writes it. Prints slope_mv_dec and conformity_mv, the largest distance
+# of any point from the fitted line.
+
+namespace eval logfit {}
+
+proc logfit::fail {message} {
+    puts stderr "logfit: $message"
+    exit 1
+}
+
+# Returns a list of {current voltage} pairs, or raises an error.
+proc logfit::read_sweep {path expected} {
+    if {![file exists $path]} {
+        error "no sweep file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    if {$text ne "" && [string index $text end] ne "\n"} {
+        error "$path ends inside a line (truncated)"
+    }
+
+    set points {}
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2} {
+            error "$path line $number: expected two numbers, read '$line'"
+        }
+        lassign $fields current voltage
+        if {![string is double -strict $current] || ![string is double -strict $voltage]} {
+            error "$path line $number: not a number in '$line'"
+        }
+        if {$current <= 0} {
+            error "$path line $number: current $current is not positive"
+        }
+        lappend points [list $current $voltage]
+    }
+
+    if {[llength $points] < 3} {
+        error "$path holds [llength $points] points, too few to fit"
+    }
+    if {$expected ne "" && [llength $points] != $expected} {
+        error "$path holds [llength $points] points, expected $expected (truncated or mixed)"
+    }
+    return $points
+}
+
+# Returns {slope_mv_per_decade conformity_mv}.
+proc logfit::fit {points} {
+    set count [llength $points]
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach point $points {
+        lassign $point current voltage
+        set sum_x [expr {$sum_x + log($current)}]
+        set sum_y [expr {$sum_y + $voltage}]
+    }
+    set mean_x [expr {$sum_x / $count}]
+    set mean_y [expr {$sum_y / $count}]
+
+    set sxx 0.0
+    set sxy 0.0
+    foreach point $points {
+        lassign $point current voltage
+        set dx [expr {log($current) - $mean_x}]
+        set sxx [expr {$sxx + $dx * $dx}]
+        set sxy [expr {$sxy + $dx * ($voltage - $mean_y)}]
+    }
+    if {$sxx <= 0} {
+        error "every point has the same current"
+    }
+    set slope [expr {$sxy / $sxx}]
+    set offset [expr {$mean_y - $slope * $mean_x}]
+
+    set worst 0.0
+    foreach point $points {
+        lassign $point current voltage
+        set residual [expr {abs($voltage - ($offset + $slope * log($current)))}]
+        if {$residual > $worst} {
+            set worst $residual
+        }
+    }
+    return [list [expr {$slope * log(10.0) * 1000.0}] [expr {$worst * 1000.0}]]
+}
+
+proc logfit::main {arguments} {
+    set expected ""
+    set path ""
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        switch -- $word {
+            --points {
+                set arguments [lassign $arguments expected]
+                if {![string is integer -strict $expected] || $expected < 3} {
+                    fail "--points needs a whole number of at least 3"
+                }
+            }
+            default {
+                if {$path ne ""} {
+                    fail "usage: logfit.tcl ?--points N? FILE"
+                }
+                set path $word
+            }
+        }
+    }
+    if {$path eq ""} {
+        fail "usage: logfit.tcl ?--points N? FILE"
+    }
+
+    if {[catch {read_sweep $path $expected} points]} {
+        fail $points
+    }
+    if {[catch {fit $points} result]} {
+        fail $result
+    }
+    lassign $result slope conformity
+    puts [format "slope_mv_dec = %.4f" $slope]
+    puts [format "conformity_mv = %.4f" $conformity]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    logfit::main $argv
+}
