@@ -70,6 +70,16 @@ Command: ``signoff sim signoff/scarlet_cone.toml block_follower --corner tt``.
 The gain is 0.986 at every corner and gm/Id is 25.0, 27.3 and 21.9 /V at tt,
 slow_cold and fast_hot. The plan assumed 0.96.
 
+Poly resistor noise
+~~~~~~~~~~~~~~~~~~~
+
+The reference's res_high_po strips make thermal noise in ngspice. In the noise
+bench (``signoff sim signoff/scarlet_cone.toml noise --corner tt``, file
+contributions.txt of the run) each strip shows a thermal term and no flicker
+term. A block-level .noise run of one strip (w=0.69 l=37, about 18 kohm) gave
+1.637 uV rms over 1 to 10 kHz against 1.638 uV from 4kTR. That run was made in
+a scratch folder and is not a committed bench.
+
 Budgets after the measurements
 ------------------------------
 

@@ -1,4 +1,3 @@
-# Runs every tests/*.test file and ends with the line "N passed, N failed".
 package require tcltest
 
 set passed 0

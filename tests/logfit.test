@@ -49,7 +49,7 @@ test order-falling {the same sweep in falling order gives the same figures} -bod
 
 test truncated-line {a file cut inside a line fails} -body {
     lassign [run_fit --points 41 [file join $cases truncated.txt]] code output
-    list $code [string match *truncated* $output] [string match *slope_mv_dec* $output]
+    list $code [string match {*ends inside a line*} $output] [string match *slope_mv_dec* $output]
 } -result {1 1 0}
 
 test truncated-count {a file with whole lines but too few points fails} -body {

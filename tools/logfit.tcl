@@ -1,11 +1,4 @@
 #!/usr/bin/env tclsh
-# Least-squares fit of V against ln(I) for a photocurrent sweep.
-#
-# usage: tclsh tools/logfit.tcl ?--points N? FILE
-#
-# FILE holds one point a line, "current voltage" (amps, volts), as ngspice's
-# wrdata writes it. Prints slope_mv_dec and conformity_mv, the largest distance
-# of any point from the fitted line.
 
 namespace eval logfit {}
 
@@ -14,7 +7,7 @@ proc logfit::fail {message} {
     exit 1
 }
 
-# Returns a list of {current voltage} pairs, or raises an error.
+# One "current voltage" pair a line (amps, volts), as ngspice's wrdata writes it
 proc logfit::read_sweep {path expected} {
     if {![file exists $path]} {
         error "no sweep file $path"
@@ -56,7 +49,7 @@ proc logfit::read_sweep {path expected} {
     return $points
 }
 
-# Returns {slope_mv_per_decade conformity_mv}.
+# Least squares of V against ln(I), and the largest distance from that line
 proc logfit::fit {points} {
     set count [llength $points]
     set sum_x 0.0
