@@ -14,7 +14,7 @@ rrange range_in range 1k
 
 * PHOTOCURRENT DECADES, 1 us edges
 * Power-up is at 100 nA. At 1 nA the photodiode node, left above its hold
-* point while the bias starts, takes about a millisecond to come down.
+* point while the bias starts, takes about half a millisecond to come down.
 iphoto pd 0 pwl(0 100n 200u 100n 201u 10n 400u 10n 401u 1n 800u 1n 801u 10n
 + 1000u 10n 1001u 100n 1050u 100n 1051u 1u 1100u 1u 1101u 100n)
 
