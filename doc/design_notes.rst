@@ -16,16 +16,18 @@ Mfb_L (nfet_01v8, W=7 L=1.7) with its source held at 0.5 V, within 0.1 V of
 the hold point at every corner, and its drain on VDD.
 Command: ``signoff sim signoff/scarlet_cone.toml char_feedback --corner tt``.
 
-========================  =====  =========  ========
-Figure                    tt     slow_cold  fast_hot
-========================  =====  =========  ========
-n, 1 to 10 nA             1.38   1.38       1.38
-n, 10 to 100 nA           1.45   1.46       1.44
-gm/g_s at 10 nA (kappa)   0.826  0.829      0.822
-g_s*Ut/I at 10 nA         0.861  0.855      0.869
-V_GS at 1 nA (V)          0.40   0.46       0.32
-fit of V_G, 1 to 100 nA   84.1 mV/decade, 1.67 mV from the fit (tt)
-========================  =====  =========  ========
+========================  ======  =========  ========
+Figure                    tt      slow_cold  fast_hot
+========================  ======  =========  ========
+n, 1 to 10 nA             1.38    1.38       1.38
+n, 10 to 100 nA           1.45    1.46       1.44
+gm/g_s at 10 nA (kappa)   0.826   0.829      0.822
+g_s*Ut/I at 10 nA         0.861   0.855      0.869
+V_GS at 1 nA (V)          0.40    0.46       0.32
+========================  ======  =========  ========
+
+At tt the best fit of V_G against ln(I) from 1 to 100 nA has a slope of 84.1
+mV/decade, and no point lies more than 1.67 mV from it.
 
 The plan took n = 1.28 to 1.36 and g_s = I/(1.28*Ut). The kit gives a larger
 n, which rises slowly with current, and g_s = I/(1.16*Ut). We widened W/L from
@@ -39,15 +41,15 @@ Feedback transistor noise (review finding R4)
 Mfb_L at 10 nA with its source at 0.5 V, drain current noise against 2qI.
 Command: ``signoff sim signoff/scarlet_cone.toml char_noise --corner tt``.
 
-====================================  =====  =========  ========
-Figure                                tt     slow_cold  fast_hot
-====================================  =====  =========  ========
-S_id/2qI at 100 kHz (thermal)         2.02   1.99       2.05
-S_id/2qI at 10 kHz                    2.22   2.21       2.22
-S_id/2qI at 1 kHz                     3.57   3.71       3.41
-flicker at 10 Hz, over 2qI            76     84         66
-device alone, 10 Hz to 10 kHz         0.097% 0.098%     0.096%
-====================================  =====  =========  ========
+====================================  ======  =========  ========
+Figure                                tt      slow_cold  fast_hot
+====================================  ======  =========  ========
+S_id/2qI at 100 kHz (thermal)         2.02    1.99       2.05
+S_id/2qI at 10 kHz                    2.22    2.21       2.22
+S_id/2qI at 1 kHz                     3.57    3.71       3.41
+flicker at 10 Hz, over 2qI            76      84         66
+device alone, 10 Hz to 10 kHz (%)     0.097   0.098      0.096
+====================================  ======  =========  ========
 
 The thermal part is twice 2qI, inside the review's 1.6 to 3.5. The device alone
 exceeds the 0.08% noise stretch, so that row is out of reach with this device
