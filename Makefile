@@ -4,7 +4,10 @@ ROW_BENCHES := function dc_sweep bandwidth overshoot stability noise supply star
 CHAR_BENCHES := char_feedback char_noise
 BLOCK_BENCHES := block_bias_ref block_loop_amp block_follower
 
-.PHONY: test main signoff char blocks powerup cases
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := loop_amp feedback
+
+.PHONY: test main signoff char blocks powerup cases layout
 
 # tcltest suite of the measurement code
 test:
@@ -41,3 +44,12 @@ powerup:
 # synthetic sweeps of the log fit tests
 cases:
 	tclsh tests/cases/make_cases.tcl
+
+# drawn blocks, from their Magic scripts
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "layout: $@ was not written, see build/layout/$*.log" >&2; exit 1; }

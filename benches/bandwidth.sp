@@ -14,7 +14,7 @@ iphoto pd 0 dc {iph} ac {iph}
 
 .control
 op
-let iref_ua = abs(@m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let iref_ua = abs(@m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8[id]) * 1e6
 let out_v = v(out)
 echo "iref_ua = $&iref_ua"
 echo "out_v = $&out_v"

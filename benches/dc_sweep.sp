@@ -3,7 +3,7 @@ scarlet_cone log law, photocurrent swept over one range
 .csparam range_h=range_h
 .include cells/scarlet_cone.spice
 .include benches/frontend.spice
-.save v(out) v(pd) v(xdut.vg) v(vdd) v(decade) @m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8[id]
+.save v(out) v(pd) v(xdut.xcore.vg) v(vdd) v(decade) @m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8[id]
 
 * SUPPLY AND RANGE
 vsupply vdd_in 0 {vdd}
@@ -20,7 +20,7 @@ set wr_singlescale
 dc vdecade 0 2 0.05
 
 * the reference must be alive over the whole sweep
-let iref = abs(@m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8[id])
+let iref = abs(@m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8[id])
 let iref_ua = iref[0] * 1e6
 let iref_min_ua = vecmin(iref) * 1e6
 echo "iref_ua = $&iref_ua"
@@ -28,7 +28,7 @@ echo "iref_min_ua = $&iref_min_ua"
 
 * headroom at both ends
 let out_bottom = v(out)[0]
-let vg_top = v(xdut.vg)[40]
+let vg_top = v(xdut.xcore.vg)[40]
 let load_headroom = v(vdd)[40] - vg_top
 let vpd_bottom = v(pd)[0]
 let vpd_top = v(pd)[40]

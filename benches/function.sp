@@ -2,24 +2,28 @@ scarlet_cone whole front end from power-up over both ranges
 .param range_h=0 iph=1e-8 vdd=1.8
 .include cells/scarlet_cone.spice
 .include benches/frontend.spice
-.save v(out) v(pd) v(xdut.vg) i(vsupply) @m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8[id]
+.save v(out) v(pd) v(xdut.xcore.vg) i(vsupply) @m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8[id]
 
 * SUPPLY, a 20 us ramp
 vsupply vdd_in 0 pwl(0 0 20u {vdd})
 rsupply vdd_in vdd 1
 
-* RANGE, L until 900 us, H until 1150 us, then L again
-vrange range_in 0 pwl(0 0 900u 0 900.02u {vdd} 1150u {vdd} 1150.02u 0)
+* RANGE
+* L to H at 10 nA (900 us), H to L at 100 nA (1150 us), L to H at 100 nA
+* (1250 us) and H to L at 10 nA (1450 us)
+vrange range_in 0 pwl(0 0 900u 0 900.02u {vdd} 1150u {vdd} 1150.02u 0
++ 1250u 0 1250.02u {vdd} 1450u {vdd} 1450.02u 0)
 rrange range_in range 1k
 
 * PHOTOCURRENT DECADES, 1 us edges
 * Power-up is at 100 nA. At 1 nA the photodiode node, left above its hold
 * point while the bias starts, takes about half a millisecond to come down.
 iphoto pd 0 pwl(0 100n 200u 100n 201u 10n 400u 10n 401u 1n 800u 1n 801u 10n
-+ 1000u 10n 1001u 100n 1050u 100n 1051u 1u 1100u 1u 1101u 100n)
++ 1000u 10n 1001u 100n 1050u 100n 1051u 1u 1100u 1u 1101u 100n
++ 1350u 100n 1351u 10n)
 
 .control
-tran 100n 1300u
+tran 100n 1600u
 
 * settled OUT, the last 20 us before each change
 meas tran l_100n avg v(out) from=180u to=200u
@@ -30,7 +34,7 @@ meas tran h_10n avg v(out) from=980u to=1000u
 meas tran h_100n avg v(out) from=1030u to=1050u
 meas tran h_1u avg v(out) from=1080u to=1100u
 meas tran h_100n_again avg v(out) from=1130u to=1150u
-meas tran l_100n_again avg v(out) from=1280u to=1300u
+meas tran l_100n_again avg v(out) from=1230u to=1250u
 let decade_l_low = 1000 * (l_10n - l_1n)
 let decade_l_high = 1000 * (l_100n - l_10n)
 let decade_h_low = 1000 * (h_100n - h_10n)
@@ -46,21 +50,36 @@ echo "step_lh_mv = $&step_lh_mv"
 echo "step_hl_mv = $&step_hl_mv"
 echo "repeat_l_mv = $&repeat_l_mv"
 
-* settling within 1 mV after each RANGE change
-let iref = abs(@m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8[id])
-let after_lh = (time ge 900u) and (time le 1000u)
-let after_hl = (time ge 1150u) and (time le 1300u)
-let off_lh = abs(v(out) - h_10n) gt 1m
-let off_hl = abs(v(out) - l_100n_again) gt 1m
-let settle_lh_us = 1e6 * (vecmax(after_lh * off_lh * time) - 900u)
-let settle_hl_us = 1e6 * (vecmax(after_hl * off_hl * time) - 1150u)
-meas tran iref_lh avg iref from=980u to=1000u
-meas tran iref_hl avg iref from=1280u to=1300u
-let iref_lh_ua = 1e6 * iref_lh
-let iref_hl_ua = 1e6 * iref_hl
-echo "settle_lh_us = $&settle_lh_us"
-echo "settle_hl_us = $&settle_hl_us"
-echo "iref_lh_ua = $&iref_lh_ua"
-echo "iref_hl_ua = $&iref_hl_ua"
+* RANGE CHANGES
+* Each window ends at the next change. OUT's final value and PD's hold point
+* are the means of its last 10 us. A settling time inside that last stretch
+* means OUT was still moving, so it prints as not settled.
+let iref = abs(@m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8[id])
+compose starts values 900u 1150u 1250u 1450u
+compose ends values 1000u 1250u 1350u 1600u
+let k = 0
+foreach change lh_10n hl_100n lh_100n hl_10n
+  let start = starts[k]
+  let stop = ends[k]
+  let tail = stop - 10u
+  meas tran out_final avg v(out) from=$&tail to=$&stop
+  meas tran pd_hold avg v(pd) from=$&tail to=$&stop
+  meas tran iref_final avg iref from=$&tail to=$&stop
+  let inside = (time ge start) and (time le stop)
+  let pd_swing_mv = 1000 * vecmax(inside * abs(v(pd) - pd_hold))
+  let pd_above_mv = 1000 * vecmax(inside * (v(pd) - pd_hold))
+  let off = inside * (abs(v(out) - out_final) gt 1m)
+  let settle_us = 1e6 * (vecmax(off * time) - start)
+  let iref_ua = 1e6 * iref_final
+  echo "pd_swing_{$change}_mv = $&pd_swing_mv"
+  echo "pd_above_{$change}_mv = $&pd_above_mv"
+  if settle_us lt (1e6 * (tail - start))
+    echo "settle_{$change}_us = $&settle_us"
+  else
+    echo "settle_{$change}: not settled within its window"
+  end
+  echo "iref_{$change}_ua = $&iref_ua"
+  let k = k + 1
+end
 .endc
 .end

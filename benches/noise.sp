@@ -16,7 +16,7 @@ iphoto pd 0 dc {iph} ac 1
 
 .control
 op
-let iref_ua = abs(@m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let iref_ua = abs(@m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8[id]) * 1e6
 echo "iref_ua = $&iref_ua"
 
 * input-referred noise power, integrated over the band, as rms contrast

@@ -5,7 +5,7 @@ scarlet_cone overshoot for 10 percent photocurrent steps
 .options reltol=1e-5 method=gear
 .include cells/scarlet_cone.spice
 .include benches/frontend.spice
-.save v(out) v(check) @m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8[id]
+.save v(out) v(check) @m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8[id]
 
 * SUPPLY AND RANGE
 vsupply vdd_in 0 {vdd}
@@ -26,7 +26,7 @@ ccheck check 0 1n
 let stop = 3 * edge
 let step = edge / 4000
 tran $&step $&stop
-let iref_ua = abs(@m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8[id][length(time) - 1]) * 1e6
+let iref_ua = abs(@m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8[id][length(time) - 1]) * 1e6
 echo "iref_ua = $&iref_ua"
 
 * settled levels from the last 20 % of each window

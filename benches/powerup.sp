@@ -2,7 +2,7 @@ scarlet_cone power-up at low light
 .param range_h=0 iph=1e-9 vdd=1.8
 .include cells/scarlet_cone.spice
 .include benches/frontend.spice
-.save v(out) v(pd) v(xdut.vg)
+.save v(out) v(pd) v(xdut.xcore.vg)
 
 * SUPPLY, a 20 us ramp
 vsupply vdd_in 0 pwl(0 0 20u {vdd})

@@ -2,23 +2,11 @@ scarlet_cone loop gain, broken at the loop amplifier's input
 .param range_h=0 iph=1e-7 vdd=1.8
 .include cells/scarlet_cone.spice
 
-* OPEN COPY OF THE TOP LEVEL
-* Wired as cells/scarlet_cone.spice except that the amplifier's input is its
-* own port. A series source there sees the photodiode node as its source and a
-* gate as its load, so one injection reads the loop gain without loading error.
-.subckt scarlet_cone_open VDD VSS PD PD_AMP RANGE OUT
-xbias VDD VSS VBP VBN bias_ref
-xamp VDD VSS PD_AMP VG VBP RANGE loop_amp
-xfb VDD VSS PD VG RANGE feedback
-xfol VDD VSS VG OUT VBN follower
-cwire_pd PD VSS 20f
-cwire_vg VG VSS 10f
-cwire_vbp VBP VSS 15f
-cwire_vbn VBN VSS 10f
-cwire_out OUT VSS 10f
-.ends scarlet_cone_open
-
-xdut vdd 0 pd pd_amp range out scarlet_cone_open
+* LOOP BREAK
+* The top level's own core, with the amplifier's input on a port of its own. A
+* series source there sees the photodiode node as its source and a gate as its
+* load, so one injection reads the loop gain without loading error.
+xdut vdd 0 pd pd_amp range out scarlet_cone_core
 vbreak pd_amp pd dc 0 ac 1
 
 * PHOTODIODE, 10 pF and a dark current of 20 pA at 70 C that doubles every 10 C

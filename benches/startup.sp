@@ -2,8 +2,8 @@ scarlet_cone reference start-up on a 20 us supply ramp
 .param range_h=0 iph=1e-8 vdd=1.8
 .include cells/scarlet_cone.spice
 .include benches/frontend.spice
-.save v(out) v(rsense) v(kelvin) @m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xbias.xmpu1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
+.save v(out) v(rsense) v(kelvin) @m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xcore.xbias.xmpu1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
 
 * SUPPLY, a 20 us ramp
 vsupply vdd_in 0 pwl(0 0 20u {vdd})
@@ -24,8 +24,8 @@ bkelvin kelvin 0 v = temper + 273.15
 
 .control
 tran 20n 100u
-let iref = abs(@m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8[id])
-let leg = abs(@m.xdut.xbias.xmpu1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xmstart.msky130_fd_pr__nfet_01v8[id])
+let iref = abs(@m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8[id])
+let leg = abs(@m.xdut.xcore.xbias.xmpu1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xcore.xbias.xmstart.msky130_fd_pr__nfet_01v8[id])
 meas tran final avg iref from=90u to=100u
 meas tran leg_final avg leg from=90u to=100u
 meas tran strip avg v(rsense) from=90u to=100u

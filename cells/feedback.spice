@@ -34,10 +34,19 @@ XOFFH GATE_H RANGE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 
 * LOOP COMPENSATION
 * The loop amplifier's gain is near 30 in this kit, twice what the phase margin
-* at the top of range H allows. This MIM capacitor from VG to the photodiode
-* node adds a zero at kappa*g_s/C, which holds the margin above 50 degrees at
-* 1 uA and costs bandwidth at 10 nA (about 40 kHz instead of 120 kHz).
-* Top plate on VG, bottom plate on the photodiode node.
-XCF VG PD sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+* at the top of range H allows. C_c from Mfb_H's gate to the photodiode node adds
+* a zero at kappa*g_s/C_c, which holds the margin above 50 degrees at 1 uA.
+* Range L does without it and keeps its bandwidth at 10 nA.
+* Top plate on CC_TOP, bottom plate on the photodiode node.
+XCF CC_TOP PD sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+* PMOS alone, because an NMOS at Vgs = 0 to the idle gate would drain CC_TOP
+XCCP CC_TOP RANGE_B GATE_H VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CC_TOP HOLD
+* On range L, CC_TOP waits near VG's DC level, so that a change to range H moves
+* it by tens of mV instead of by VG. Two diode-connected PMOS in antiparallel,
+* wells on CC_TOP, give 2 to 5 pS near zero bias, far below kappa*g_s at 1 nA.
+XPR1 VG CC_TOP CC_TOP CC_TOP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPR2 CC_TOP VG VG CC_TOP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends feedback

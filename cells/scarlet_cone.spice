@@ -1,16 +1,23 @@
 .subckt scarlet_cone VDD VSS PD RANGE OUT
+xcore VDD VSS PD PD RANGE OUT scarlet_cone_core
+.ends scarlet_cone
+
+* The loop amplifier's input is a port of its own, so that the stability bench
+* can break the loop there with this very wiring.
+.subckt scarlet_cone_core VDD VSS PD PD_AMP RANGE OUT
 
 xbias VDD VSS VBP VBN bias_ref
-xamp VDD VSS PD VG VBP RANGE loop_amp
+xamp VDD VSS PD_AMP VG VBP RANGE loop_amp
 xfb VDD VSS PD VG RANGE feedback
 xfol VDD VSS VG OUT VBN follower
 
 * ESTIMATED WIRE LOADS
-* VG is kept short because its capacitance sets the loop's second pole
+* Routes between the blocks only; each drawn block's own wiring is in its extraction.
+* VG is kept short because its capacitance sets the loop's second pole.
 cwire_pd PD VSS 20f
 cwire_vg VG VSS 10f
 cwire_vbp VBP VSS 15f
 cwire_vbn VBN VSS 10f
 cwire_out OUT VSS 10f
 
-.ends scarlet_cone
+.ends scarlet_cone_core
