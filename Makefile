@@ -1,13 +1,15 @@
 CONFIG := signoff/scarlet_cone.toml
-CORNERS := tt slow_cold fast_hot
+CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 ROW_BENCHES := function dc_sweep bandwidth overshoot stability noise supply startup
 CHAR_BENCHES := char_feedback char_noise
-BLOCK_BENCHES := block_bias_ref block_loop_amp block_follower
+BLOCK_BENCHES := block_bias_ref block_loop_amp block_feedback block_follower
 
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := loop_amp feedback
 
-.PHONY: test main signoff char blocks powerup cases layout
+.PHONY: test main signoff char blocks powerup rangeheld cases layout pictures crossings
 
 # tcltest suite of the measurement code
 test:
@@ -41,6 +43,16 @@ powerup:
 		signoff sim $(CONFIG) powerup --corner $$corner --at iph=1e-9,1e-8 || exit 1; \
 	done
 
+# a change to range H at 10 nA after CC_TOP has rested for half a second, at every corner
+rangeheld:
+	@for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) range_held --corner $$corner || exit 1; \
+	done
+
+# row and block benches at the supply and passive crossings, into doc/crossings.md
+crossings: layout
+	tclsh tools/crossings.tcl
+
 # synthetic sweeps of the log fit tests
 cases:
 	tclsh tests/cases/make_cases.tcl
@@ -53,3 +65,8 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "layout: $@ was not written, see build/layout/$*.log" >&2; exit 1; }
+
+# layout pictures for the datasheet
+pictures: layout
+	$(PYTHON_EXE) tools/layout_png.py build/layout/loop_amp.gds doc/loop_amp_layout.png
+	$(PYTHON_EXE) tools/layout_png.py build/layout/feedback.gds doc/feedback_layout.png

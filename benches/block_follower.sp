@@ -1,14 +1,13 @@
 follower block: gain, headroom, bandwidth and sink noise into 2 pF
 .param vdd=1.8
-.param iref = {vdd < 1.7 ? 0.81u : (vdd > 1.9 ? 1.31u : 1u)}
-.csparam iref = {iref}
 .options sparse
+.include cells/bias_ref.spice
 
 * SUPPLY AND SINK BIAS
-* The reference current follows Ut/R, so it is picked from the corner supply.
+* bias_ref has a supply of its own, which keeps it out of the follower's current.
 vdd vdd 0 {vdd}
-ibias vdd vbn {iref}
-xmbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vdd_bias vdd_bias 0 {vdd}
+xbias vdd_bias 0 vbp vbn bias_ref
 
 * VG SOURCE
 * 300k stands for the loop amplifier output on range L
@@ -22,12 +21,12 @@ xload0 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xload1 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 .control
-let iref_ua = iref * 1e6
-echo "iref_ua = $&iref_ua"
 
 * BIAS AT MID VG
 op
-let idd_ua = (-vdd#branch - iref) * 1e6
+let iref_ua = abs(@m.xbias.xmref.msky130_fd_pr__pfet_01v8[id]) * 1e6
+echo "iref_ua = $&iref_ua"
+let idd_ua = -vdd#branch * 1e6
 let gm = @m.xfol.xmf0.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xfol.xmf1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xfol.xmf2.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xfol.xmf3.msky130_fd_pr__nfet_01v8_lvt[gm]
 let gm = gm + @m.xfol.xmf4.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xfol.xmf5.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xfol.xmf6.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xfol.xmf7.msky130_fd_pr__nfet_01v8_lvt[gm]
 let id = @m.xfol.xmf0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xfol.xmf1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xfol.xmf2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xfol.xmf3.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -48,7 +47,7 @@ echo "bw_mhz = $&bw_mhz"
 
 * TRANSFER AND HEADROOM
 dc vsrc 0.3 1.4 0.001
-let isink = -vdd#branch - iref
+let isink = -vdd#branch
 meas dc vout_06 find v(out) at=0.6
 meas dc vout_08 find v(out) at=0.8
 meas dc vout_10 find v(out) at=1.0
@@ -89,7 +88,7 @@ let follower_sq = follower_sq + onoise_total.m.xfol.xmf4.msky130_fd_pr__nfet_01v
 let follower_sq = follower_sq + onoise_total.m.xfol.xmf5.msky130_fd_pr__nfet_01v8_lvt^2
 let follower_sq = follower_sq + onoise_total.m.xfol.xmf6.msky130_fd_pr__nfet_01v8_lvt^2
 let follower_sq = follower_sq + onoise_total.m.xfol.xmf7.msky130_fd_pr__nfet_01v8_lvt^2
-let vbn_sq = onoise_total.m.xmbias.msky130_fd_pr__nfet_01v8^2
+let vbn_sq = onoise_total.m.xbias.xmbn.msky130_fd_pr__nfet_01v8^2
 let vn_sink_uv = sqrt(sink_sq) * 1e6
 let vn_vbn_uv = sqrt(vbn_sq) * 1e6
 let vn_out_uv = sqrt(sink_sq + vbn_sq) * 1e6

@@ -2,9 +2,10 @@ scarlet_cone design notes
 =========================
 
 These notes keep the measurements that the budgets rest on and every design
-failure met on the way, with its cause and fix. Figures come from the schematic
-netlists. Each one names the command that made it; ``make char``, ``make
-blocks`` and ``make powerup`` repeat them at every corner.
+failure met on the way, with its cause and fix. Each figure names the command
+that made it and says whether it comes from the schematic or from the
+extracted layouts of loop_amp and feedback. ``make char``, ``make blocks`` and
+``make powerup`` repeat the device and block runs at every corner.
 
 Device measurements
 -------------------
@@ -136,12 +137,98 @@ zero sets a pole of the signal path at kappa*g_s/C, so the bandwidth at 10 nA
 fell from 81 to 150 kHz to 36 to 44 kHz. The binding 20 kHz row keeps a margin
 of 1.8, and the 60 kHz stretch row, which the plan already expected to miss, is
 now missed. The amplifier gain window of the review is not met and is replaced
-by this capacitor.
+by this capacitor. The next section moves it off range L.
 
 Phase margin against overshoot (review finding R3). At slow_cold, 1 uA, range
 H the margin is 53.3 deg. A two-pole loop with that margin has a damping near
 0.53 and a step overshoot near 14%, and overshoot_h_top measured 14.6% at the
 same corner.
+
+Lead capacitor on range L, and charge pushed through PD by a range change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. With C_c on VG, range L saw the same pole at kappa*g_s/C_c and its
+bandwidth at 10 nA was 33 to 49 kHz over five corners, short of the 60 kHz
+stretch (review finding R13). Moving C_c's top plate onto Mfb_H's gate met the
+stretch but swung the plate by VG at every range change, and OUT took 57 to 89
+us to settle at 10 nA (R18, R19).
+
+We gave C_c's top plate a node of its own, CC_TOP, joined to Mfb_H's gate by a
+PMOS switch on range H and held near VG's DC level on range L. The attempts
+below were run with a scratch bench that changes RANGE once, 200 us after
+power-up, at 10 nA (not committed; the function bench now makes the same
+changes). Figures are the settling of OUT within 1 mV after the change and the
+rise of PD above its hold point, at tt, slow_cold and fast_hot, schematic.
+
+1. CC_TOP held by two PMOS with gate and well on their middle node, idle gates
+   at VSS: L to H 21 to 28 us, H to L 48 to 59 us with PD 48 to 52 mV above
+   its hold point, as in the trial with an ideal hold.
+2. The same with Mfb_L's idle gate held at PD instead of VSS, so that joining
+   it to VG takes less charge: H to L 60 us, PD 54 mV above. Worse. The probe
+   of VG showed why. VG rose to 1.33 V within 50 ns of RANGE falling, before
+   any gate charge could matter. The eight range H load units were switched at
+   their sources, and each kept emptying its source node (mostly its own 0.18
+   pF of gate-source capacitance) into VG after its switch opened, while the
+   input units it balanced were already cut. An ideal RC that held the input
+   switches on for 0.5 us longer brought H to L down to 8 to 11 us, which
+   confirmed it.
+3. Load units switched at their drains (loop_amp). Their gates stay on VBP and
+   their sources on VDD, so nothing stored reaches VG. H to L 2.6 to 10.8 us
+   with PD 2.2 to 3.4 mV above; L to H 21 to 28 us with PD 10 to 12 mV above,
+   because CC_TOP had not yet come up from where power-up left it (0.69 V
+   against 0.95 V on VG at tt) and rose with Mfb_H's gate.
+4. CC_TOP held by two diode-connected PMOS in antiparallel with their wells on
+   CC_TOP, which conduct much harder once CC_TOP is a few hundred mV off: L to
+   H 8 to 21 us, H to L 3.6 to 10.8 us. This is the circuit kept.
+5. Tried and not kept: Mfb_H's idle gate held at PD (H to L 18 to 19 us with PD
+   8 to 11 mV above, because Mfb_H's gate charge then goes into PD), load
+   switches turned on 20 ns after the input switches, and C_c's switch closed
+   20 ns after Mfb_H's gate (no change in either).
+
+The first cut of a sequencer, with current-starved delays that held the input
+units on for a few hundred ns after the loads on a change to range L, gave 11
+us for H to L but worse L to H figures and was dropped with attempt 3.
+
+Result, with loop_amp and feedback extracted (``signoff run
+signoff/scarlet_cone.toml``, function bench): after L to H at 10 nA OUT settles
+in 1.1 to 24.2 us, after H to L at 10 nA in 4.0 to 10.1 us, and at 100 nA in
+1.7 to 3.1 us both ways, at the five corners. PD never leaves its hold point by
+more than 13.5 mV. The bandwidth at 10 nA on range L is 74.9 to 143.7 kHz, so
+the stretch is met, and stability_h is 54.8 deg at slow_cold.
+
+CC_TOP hold
+~~~~~~~~~~~
+
+The hold's conductance near zero bias is 2.2 to 13.6 pS over the five corners
+(block_feedback, ``hold_ps``, extracted), far below the 0.1 nS at which it
+would start to feed VG to PD on range L (kappa*g_s is 28 nS at 1 nA). Its
+resting level is not VG, though. In ngspice every junction carries GMIN (1 pS),
+and the drain junction of C_c's switch, in the VDD well, pulls CC_TOP up
+against the hold, so CC_TOP rests 170 to 330 mV above VG (``hold_offset_mv``).
+A silicon junction of that size leaks far less at 27 C, so the simulated
+offset is an upper bound. The offset is on the safe side. A change to range H
+then pulls PD down, which Mfb_H answers at once, instead of pushing it up,
+which only the photocurrent could undo. ``make rangeheld`` changes to range H
+at 10 nA after half a second on range L, when CC_TOP has come close to its
+resting level, and its figures are under "Runs outside CI" below.
+
+Layout and extraction
+~~~~~~~~~~~~~~~~~~~~~
+
+loop_amp's own capacitance on VG, taken from its output pole with 0.3 and 0.6
+pF loads (block_loop_amp, ``cvg_l_ff``, tt), is 125 fF on the schematic and
+184 fF extracted on range L (240 fF on range H). Of the 59 fF added, 32 fF is
+between VG and the input units' sources, where the drain and source strips of
+each 10 um finger run side by side. Review finding R21 allowed about 27% more
+capacitance on the whole of VG. With both blocks extracted stability_l is 49.5
+deg at slow_cold against 51.7 deg on the schematic, still 4.5 deg above the
+limit.
+
+The input units have four 10 um fingers with two shared inner drains (R21), which
+also cut their drain junction on VG and raised stability_l at slow_cold from
+49.4 to 51.7 deg on the schematic. feedback adds 8.7 fF of wiring on VG, 33 fF
+on Mfb_H's gate and 39 fF on CC_TOP, of which 31 fF is the MIM capacitor's own
+fringe, which Magic extracts beside the device.
 
 Photodiode node stranded after power-up at low light
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -178,8 +265,9 @@ diode keeps its true area because both of its ends are rails.
 Smaller ones
 ~~~~~~~~~~~~
 
-- Load switches of W = 1 dropped enough to pull the load current 6% below the
-  diode's. They are W = 8 now, with a drop of 0.4 mV.
+- Load switches of W = 1 at the sources dropped enough to pull the load
+  current 6% below the diode's. The switches are now at the drains, where the
+  load unit is a current source and their drop does not matter, and W = 2.
 - The beta multiplier's pair runs in moderate inversion with its bodies on VSS,
   so I*R is 73 mV, 1.36 times Ut*ln 8. The resistor was trimmed to 73 kohm for
   1.00 uA at tt, and the corners still follow Ut/R (0.81x and 1.31x).
@@ -194,3 +282,37 @@ Smaller ones
 - The loop amplifier's input noise is about 10% over its share (20 uV weighted
   against 17 uV). W = 60 would meet it but adds 80 fF on VG, so W = 40 was
   kept. The noise row still holds at every corner.
+
+Runs outside CI
+---------------
+
+Range change after CC_TOP has rested
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make rangeheld`` powers up on range L at 10 nA, waits half a second and
+changes to range H, with loop_amp and feedback extracted. CC_TOP has then come
+to rest 101 to 273 mV above VG. PD is first pulled down by 14 to 17 mV, Mfb_H
+answers and PD rises at most 9 to 15 mV above its hold point. OUT is back
+within 1 mV in 9.2 to 13.5 us, against 1.1 to 24.2 us in the function bench,
+where the change comes 0.9 ms after power-up.
+
+=============  ===============  ==========  ==========  ===========
+Corner         CC_TOP above VG  PD below    PD above    OUT settled
+=============  ===============  ==========  ==========  ===========
+tt             213 mV           14.3 mV     14.7 mV     13.1 us
+slow_cold      101 mV           13.9 mV     11.1 mV     9.2 us
+slow_hot       154 mV           14.5 mV     12.9 mV     9.4 us
+fast_cold      273 mV           16.0 mV     14.8 mV     13.5 us
+fast_hot       207 mV           17.3 mV     9.2 mV      13.1 us
+=============  ===============  ==========  ==========  ===========
+
+Crossings
+~~~~~~~~~
+
+``make crossings`` ran every row bench and block bench, without mismatch, at
+ff with 1.62 V and ss with 1.98 V at 0 C and 70 C, and at ss 1.62 V 0 C with
+low resistors and capacitors and ff 1.98 V 70 C with high ones, with loop_amp
+and feedback extracted. Every binding row is met at all six (doc/crossings.md).
+The noise stretch is missed there as everywhere (0.119 to 0.132%). The loop
+amplifier's gain stays within 23.7 to 32.0 and feedback's gate law within 1.84
+mV of its fit. The run took about 17 minutes.

@@ -2,14 +2,19 @@ scarlet_cone design review
 ==========================
 
 The plan was reviewed before any design work by reviewers who had only the
-specification, the plan and the locked limits, and who worked concrete failing
-cases through it by hand. The plan was fixed before the first circuit. The
-table keeps each finding, the case that fails, the fix, and the bench, row or
-run that covers it. Results are from the schematic, in the run ``signoff run
-signoff/scarlet_cone.toml`` of this revision unless another command is named.
+specification, the plan and the locked limits. The plan was read and its cases
+were calculated from the kit's model cards, with no simulation. The plan was
+fixed before the first circuit. R11 and R12 came from the first simulations of
+the whole circuit. R13 to R17 came from a review of that circuit, which read
+its netlists, benches and notes and ran the benches at four more corners. R18
+to R22 came from a review of the plan's third revision, calculated from the
+files and the cards, with R18 and R19 then run on the trial circuit.
 
-Findings R11 and R12 came from the first simulations of the whole circuit. They
-change the plan and are listed here for the same review.
+The table keeps each finding, the case that fails, the fix, and the bench, row
+or run that covers it. Results come from ``signoff run
+signoff/scarlet_cone.toml`` of this revision, at the five corners, with
+loop_amp and feedback extracted and bias_ref and follower on the schematic,
+unless another command is named.
 
 .. list-table::
    :header-rows: 1
@@ -29,49 +34,49 @@ change the plan and are listed here for the same review.
        diodes in the schematic.
      - rows slope_l, slope_h, function at slow_cold; block_follower;
        char_feedback
-     - follower gain 0.986; slope 72.8 mV/decade and function 70.9 mV at
-       slow_cold
+     - follower gain 0.986 (``make blocks``); slope 72.8 mV/decade and
+       function 70.9 mV at slow_cold
    * - R2
      - Phase margin at 1 uA on range H, slow_cold, with A above 16 and 0.3 pF
        on VG.
      - high
      - Plan: A of 12 to 16. Not reachable in this kit (A = 30); replaced by a
-       0.69 pF capacitor from VG to PD, see R11.
-     - rows stability_h, overshoot_h_top; block_loop_amp prints A
-     - A = 30.4 at tt, 31.7 at slow_cold (not met); stability_h 53.3 deg and
-       overshoot_h_top 14.6% at slow_cold (met)
+       0.69 pF lead capacitor, see R11 and R13.
+     - rows stability_h, overshoot_h_top; loop_amp's gain row
+     - A = 23.9 to 31.8 extracted (``signoff run signoff/loop_amp.toml``),
+       window not met; stability_h 54.8 deg and overshoot_h_top 13.0% at
+       slow_cold (met)
    * - R3
      - A loop break at VG reads 77 deg where the loop has 57.
      - high
      - The stability bench breaks the loop with a series source at loop_amp's
        input, between the photodiode node and the amplifier's gate.
      - row stability_h; phase margin against overshoot in the design notes
-     - 53.3 deg implies about 14% overshoot; overshoot_h_top measured 14.6%
+     - 54.8 deg implies about 13% overshoot; overshoot_h_top measured 13.0%
    * - R4
      - Feedback transistor noise above 2qI in the kit's model.
      - high
      - Measured first on one device and the budget rebuilt on it; noise bench
        prints per-device contributions.
      - char_noise; row noise
-     - 2.0 x 2qI thermal, 0.097% for the device alone; noise 0.126% at tt,
-       0.133% at slow_cold
+     - 2.0 x 2qI thermal, 0.097% for the device alone; noise 0.118 to 0.132%
    * - R5
      - RANGE H to L strands the photodiode node for 70 us to 30 ms.
      - medium
      - Five equal input units, four switched at their sources, so V_PD is the
        same on both ranges.
-     - function bench, settling after each RANGE change
-     - OUT within 1 mV 3.6 to 3.8 us after H to L and 14 to 18 us after L to
-       H; V_PD equal on both ranges within 0.1 mV (block_loop_amp)
+     - function bench, settling after each RANGE change; block_loop_amp
+     - OUT within 1 mV 4.0 to 10.1 us after H to L at 10 nA; V_PD equal on
+       both ranges within 0.1 mV
    * - R6
      - RANGE L to H kicks VBP and can stop the reference.
      - medium
-     - Load-unit gates stay on VBP and are switched at their sources; start-up
+     - Load-unit gates stay on VBP and are switched at their drains; start-up
        leg acts whenever the core current is low.
      - function bench, reference current after each change; block_bias_ref
        restart
-     - reference 1.000, 0.808 and 1.309 uA after both changes (tt,
-       slow_cold, fast_hot); restart within 1 us of a forced stop
+     - reference 0.808 to 1.309 uA after all four changes, equal to its value
+       before them at each corner
    * - R7
      - Overshoot at the range bottoms is measured on a 2 to 3 mV step.
      - medium
@@ -79,7 +84,7 @@ change the plan and are listed here for the same review.
        elsewhere, settled level from the last 20%, step printed, reltol 1e-5
        and gear, and the same measures run on a Q = 1 second-order response.
      - rows overshoot_l_bottom, overshoot_h_bottom
-     - Q = 1 check reads 16.3% in every run; steps of 3.2 to 3.5 mV
+     - Q = 1 check reads 16.3% in every run; steps of 2.9 to 3.3 mV
    * - R8
      - The startup row passes a dead or stuck reference.
      - medium
@@ -87,7 +92,7 @@ change the plan and are listed here for the same review.
        1.00 uA scaled by Ut/R (R from a res_high_po strip in the bench) and
        the leg carries below 0.3 uA.
      - row startup; planted fault startup_leg_open
-     - 14.7 to 19.2 us; the fault fails the row
+     - 14.9 to 19.3 us; the fault fails the row
    * - R9
      - Sink and VBN noise reach OUT amplified; OUT too low at fast_hot, 1 nA.
      - medium
@@ -98,22 +103,106 @@ change the plan and are listed here for the same review.
    * - R10
      - The 60 kHz bandwidth stretch needs A near 19 at fast_hot.
      - low
-     - None. With the compensation of R11 the stretch is given up.
+     - None needed once range L no longer sees the lead capacitor (R13).
      - row bandwidth_stretch
-     - 35.8 to 44.2 kHz, not met (stretch)
+     - 74.9 to 143.7 kHz, met (stretch)
    * - R11
      - The kit's short-channel gain puts A at 30; stability_h 35.1 deg at
        slow_cold in the first circuit.
      - high
-     - 0.69 pF MIM capacitor from VG to PD in the feedback cell. It costs
-       bandwidth at 10 nA (binding row kept with a margin of 1.8).
+     - 0.69 pF MIM lead capacitor to PD in the feedback cell, on range H only
+       since R13.
      - rows stability_h, bandwidth, overshoot_h_top
-     - 53.3 deg, 35.8 kHz, 14.6% at their worst corners
+     - 54.8 deg, 74.9 kHz, 13.0% at their worst corners
    * - R12
      - Power-up at 1 nA leaves the photodiode node 42 to 64 mV above its
        hold point; OUT needs 390 to 550 us, seconds in the dark.
      - medium
-     - None in this revision. Candidate: a discharge path for PD enabled while
-       VG is near ground, leaking well below 20 pA when off.
+     - Open. The repair is the current-limited sink of R20, which is not built
+       yet.
      - ``make powerup``
      - not fixed; the function bench powers up at 100 nA
+   * - R13
+     - The lead capacitor on VG caps range L's bandwidth at 10 nA at 33 to 49
+       kHz against the 60 kHz stretch.
+     - medium
+     - C_c's top plate on a node of its own (CC_TOP), joined to Mfb_H's gate
+       by a PMOS switch on range H and held near VG through two antiparallel
+       diode-connected PMOS on range L.
+     - rows bandwidth_stretch, bandwidth, stability_l, stability_h,
+       overshoot_l_top; block_feedback prints the hold's conductance
+     - 74.9 kHz (fast_hot), stability_l 49.5 deg and stability_h 54.8 deg
+       (slow_cold), overshoot_l_top 20.3%; hold 2.2 to 13.6 pS against 0.1 nS
+   * - R14
+     - The function bench printed a settling time equal to its window for an
+       OUT that had not settled.
+     - medium
+     - Settling times that fall in the last 10 us of their window print as
+       not settled.
+     - function bench at every corner
+     - every change settled inside its window; longest 24.2 us (slow_cold, L
+       to H at 10 nA)
+   * - R15
+     - Block benches chose their bias from the supply voltage, which is wrong
+       at slow_hot and fast_cold.
+     - medium
+     - block_loop_amp and block_follower take their bias from bias_ref
+       instances.
+     - ``make blocks`` at the five corners; loop_amp's gain row
+     - the reference in the block runs equals the whole circuit's at each
+       corner (0.808 to 1.309 uA)
+   * - R16
+     - ss at 70 C and ff at 0 C were never signed.
+     - medium
+     - slow_hot and fast_cold are corners of every row; ff at 1.62 V and ss at
+       1.98 V run outside CI.
+     - every row at five corners; ``make crossings`` (doc/crossings.md)
+     - every binding row met at the five corners
+   * - R17
+     - The review table said its reviewers worked by hand.
+     - low
+     - The opening now says what was done.
+     - reading this document
+     - done
+   * - R18
+     - RANGE H to L at 10 nA: the lead capacitor on Mfb_H's idle gate, then
+       the idle Mfb_L gate joining VG, left PD 37 to 70 mV above its hold
+       point.
+     - high
+     - CC_TOP as in R13, so only Mfb_H's gate falls. The rest of the case was
+       the eight range H load units emptying their source nodes into VG after
+       their switches opened; they are now switched at their drains.
+     - function bench, PD's excursion and OUT's settling after each change
+     - OUT within 1 mV in 4.0 to 10.1 us at 10 nA, 1.7 to 2.3 us at 100 nA;
+       PD at most 3.4 mV above its hold point
+   * - R19
+     - RANGE L to H at 10 nA with the plate on Mfb_H's idle gate: its charge
+       can leave PD only through the photocurrent.
+     - high
+     - CC_TOP as in R13. CC_TOP rests above VG (design notes, CC_TOP hold),
+       so a change to range H pulls PD down, which Mfb_H answers.
+     - function bench; ``make rangeheld`` after CC_TOP has rested
+     - OUT within 1 mV in 1.1 to 24.2 us at 10 nA and 2.3 to 3.1 us at 100 nA;
+       9.2 to 13.5 us after CC_TOP has rested (``make rangeheld``)
+   * - R20
+     - The power-up repair cannot be done in the start-up sequence alone.
+     - medium
+     - Open. A current-limited sink on PD, on while VG is far below its
+       operating range, in a leaf cell of its own, is not built yet.
+     - ``make powerup`` (planned)
+     - not built
+   * - R21
+     - stability_l had 5.4 deg of room for the extracted VG.
+     - medium
+     - Input units drawn as four 10 um fingers with shared inner drains;
+       loop_amp drawn and extracted first, its VG capacitance compared.
+     - row stability_l at slow_cold, extracted; block_loop_amp ``cvg_l_ff``
+     - loop_amp's own VG capacitance 125 fF schematic, 184 fF extracted;
+       stability_l 49.5 deg at slow_cold
+   * - R22
+     - The model cannot reach 5 mV with one n and a block run at a fixed
+       source voltage.
+     - medium
+     - Open. The Verilog-A model and its bench are not built yet.
+     - row model_agreement (planned)
+     - not built

@@ -1,0 +1,256 @@
+drc off
+load feedback -silent
+
+# HELPERS
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# generated device, centered on (cx, cy)
+proc place {name device cx cy args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [um [expr {$cx - ($x2 - $x1) / 400.0}]] [um [expr {$cy - ($y2 - $y1) / 400.0}]]
+    select clear
+}
+
+proc patch {layer x y dx dy} {
+    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+proc via1 {x y} {
+    patch m1 $x $y 0.13 0.16
+    patch m2 $x $y 0.14 0.16
+    patch via1 $x $y 0.13 0.13
+}
+
+proc via2 {x y} {
+    patch m2 $x $y 0.14 0.185
+    patch m3 $x $y 0.165 0.165
+    patch via2 $x $y 0.14 0.14
+}
+
+proc via3 {x y} {
+    patch m3 $x $y 0.16 0.19
+    patch m4 $x $y 0.2 0.2
+    patch via3 $x $y 0.16 0.16
+}
+
+# guard ring up to metal2
+proc tap {x y} {
+    via1 $x $y
+    patch viali $x $y 0.085 0.085
+}
+
+proc track {y x1 x2} {
+    rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+}
+
+proc bar {x1 x2 y1 y2} {
+    rect m2 [expr {min($x1, $x2) - 0.14}] $y1 [expr {max($x1, $x2) + 0.14}] $y2
+}
+
+# gate pad straight out to a metal3 track
+proc gate {x pad y} {
+    rect m1 [expr {$x - 0.13}] $pad [expr {$x + 0.13}] $y
+    via1 $x $y
+    via2 $x $y
+}
+
+# horizontal local interconnect, for taps and rings
+proc strap {x1 x2 y half} {
+    rect li [expr {min($x1, $x2) - 0.085}] [expr {$y - $half}] [expr {max($x1, $x2) + 0.085}] [expr {$y + $half}]
+}
+
+proc pin {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make
+}
+
+# FLOORPLAN
+
+set yp 3.4                   ;# pfet band
+set yn -3.95                 ;# nfet band
+array set col {hold 23.3 inv 27.9 tgl 30.5 tgh 33.1 cc 35.7}
+array set track {rangeBA 7.0 rangeA 7.7 ccTop 8.4 gateH 0.0 gateL -0.7 vg -1.4 rangeBC -6.5 rangeC -7.2}
+set rowX 39.3
+set rowY 5.0
+set pitch 3.13               ;# guard rings shared between units
+set unitStrip 0.995
+set unitPad 3.775
+set last [expr {$rowX + 11 * $pitch}]
+
+# SWITCHES
+
+foreach {name device w l column band} {
+    invp pfet_01v8 1 0.15 inv p
+    invn nfet_01v8 0.5 0.15 inv n
+    tglp pfet_01v8_lvt 1 0.35 tgl p
+    tgln nfet_01v8_lvt 1 0.15 tgl n
+    tghp pfet_01v8_lvt 4 0.35 tgh p
+    tghn nfet_01v8_lvt 2 0.15 tgh n
+    ccp pfet_01v8_lvt 2 0.35 cc p
+    offh nfet_01v8 0.42 0.15 cc n
+    offl nfet_01v8 0.42 0.15 hold n
+} {
+    set cx($name) $col($column)
+    set cy($name) [set y$band]
+    place $name sky130_fd_pr__$device $cx($name) $cy($name) w $w l $l
+    set strip($name) [expr {$l / 2.0 + 0.145}]
+    set ring($name) [expr {$l < 0.3 ? 0.79 : 0.89}]
+    set pad($name) [expr {$w / 2.0 + ($band eq "p" ? 0.32 : 0.275)}]
+    set half($name) [expr {$w / 2.0 - 0.06}]
+}
+
+# C_c hold: both bodies on CC_TOP, in a well of their own
+place hold sky130_fd_pr__pfet_01v8 $col(hold) $yp w 0.42 l 1 nf 2
+
+# SUPPLIES
+
+foreach name {invp invn offl offh} {
+    strap [expr {$cx($name) - $strip($name)}] [expr {$cx($name) - $ring($name)}] $cy($name) $half($name)
+}
+foreach {left right} {offl invn invn tgln tgln tghn tghn offh invp tglp tglp tghp tghp ccp} {
+    strap [expr {$cx($left) + $ring($left)}] [expr {$cx($right) - $ring($right)}] $cy($left) 0.15
+}
+rect nwell [expr {$col(inv) - 1.055}] [expr {$yp - 3.095}] [expr {$col(cc) + 1.155}] [expr {$yp + 3.095}]
+
+# nfet rings to the row's ring, VDD bus to the pfet rings
+set ringX [expr {$rowX - $pitch / 2}]
+strap [expr {$cx(offh) + $ring(offh)}] $ringX $yn 0.15
+rect li [expr {$ringX - 0.085}] [expr {$yn - 0.15}] [expr {$ringX + 0.085}] $rowY
+tap [expr {$cx(ccp) + $ring(ccp)}] $yp
+
+# GATES
+
+foreach {name side net} {
+    invp 1 rangeA  invn -1 rangeC  tglp 1 rangeA  tgln -1 rangeBC
+    tghp 1 rangeBA  tghn -1 rangeC  offh -1 rangeBC  offl -1 rangeC
+} {
+    gate $cx($name) [expr {$cy($name) + $side * $pad($name)}] $track($net)
+}
+
+# unused pads, grown to the minimum metal1 area
+foreach {name side} {tglp -1 tgln 1 tghp -1 tghn 1 ccp 1 offl 1} {
+    set y [expr {$cy($name) + $side * $pad($name)}]
+    rect m1 [expr {$cx($name) - 0.13}] [expr {$y - $side * 0.115}] [expr {$cx($name) + 0.13}] [expr {$y + $side * 0.3}]
+}
+
+# pfet and nfet gates joined across the middle channel
+foreach {p n} {invp invn ccp offh} {
+    rect m1 [expr {$cx($p) - 0.13}] [expr {$yn + $pad($n)}] [expr {$cx($p) + 0.13}] [expr {$yp - $pad($p)}]
+}
+
+# DRAINS AND SOURCES
+
+# RANGE_B spine, from the lower channel to the upper one
+set x [expr {$col(inv) + $strip(invn)}]
+bar $x $x $track(rangeBC) $track(rangeBA)
+foreach y [list $yp $yn] {via1 $x $y}
+foreach net {rangeBA rangeBC} {via2 $x $track($net)}
+
+# pfet over nfet, joined by one bar on each side
+foreach {p n side net} {
+    tglp tgln -1 vg  tglp tgln 1 gateL
+    tghp tghn -1 vg  tghp tghn 1 gateH
+    ccp offh 1 gateH
+} {
+    set xp [expr {$cx($p) + $side * $strip($p)}]
+    set xn [expr {$cx($n) + $side * $strip($n)}]
+    via1 $xp $yp
+    via1 $xn $yn
+    bar $xp $xn $yn $yp
+    via2 [expr {($xp + $xn) / 2}] $track($net)
+}
+
+# single diffusions; the hold has VG outside and CC_TOP in the middle
+foreach {x y net} [list \
+    [expr {$col(cc) - $strip(ccp)}] $yp ccTop \
+    [expr {$col(hold) + $strip(offl)}] $yn gateL \
+    [expr {$col(hold) - 1.29}] $yp vg \
+    [expr {$col(hold) + 1.29}] $yp vg \
+    $col(hold) $yp ccTop] {
+    via1 $x $y
+    bar $x $x $y $track($net)
+    via2 $x $track($net)
+}
+tap $col(hold) [expr {$yp + 1.04}]        ;# top of the hold's guard ring
+
+# each hold gate to the diffusion it is diode-connected to
+rect m1 [expr {$col(hold) + 0.9}] $yp [expr {$col(hold) + 1.42}] [expr {$yp + 0.645}]
+rect m1 [expr {$col(hold) - 0.45}] [expr {$yp - 0.645}] $col(hold) $yp
+
+# TRACKS
+
+track $track(rangeBA) [expr {$col(inv) + 0.05}] [expr {$col(tgh) + 0.17}]
+track $track(rangeA) [expr {$col(inv) - 0.17}] [expr {$col(tgl) + 0.17}]
+track $track(ccTop) 21.64 [expr {$col(cc) - $strip(ccp) + 0.17}]
+track $track(gateH) [expr {$col(tgh) + 0.1}] [expr {$last + 0.17}]
+track $track(gateL) [expr {$col(hold) + 0.05}] [expr {$rowX + 6 * $pitch + 0.17}]
+track $track(vg) [expr {$col(hold) - 1.46}] [expr {$col(tgh) - 0.1}]
+track $track(rangeBC) [expr {$col(inv) + 0.05}] [expr {$col(cc) + 0.17}]
+track $track(rangeC) [expr {$col(hold) - 0.17}] [expr {$col(tgh) + 0.17}]
+
+# FEEDBACK ROW
+
+# eleven units and two dummies, Mfb_L in the middle
+for {set i 0} {$i < 13} {incr i} {
+    set x [expr {$rowX + $i * $pitch}]
+    place unit$i sky130_fd_pr__nfet_01v8 $x $rowY w 7 l 1.7
+    if {$i == 0 || $i == 12} {
+        foreach side {-1 1} {
+            strap [expr {$x + $side * $unitStrip}] [expr {$x + $side * $pitch / 2}] $rowY 3.3
+            rect li [expr {$x - 0.5}] [expr {$rowY + $side * 3.7}] [expr {$x + 0.5}] [expr {$rowY + $side * 4.3}]
+        }
+        continue
+    }
+    foreach side {-1 1} {
+        set xs [expr {$x + $side * $unitStrip}]
+        rect m1 [expr {$xs - 0.13}] [expr {$rowY + $side * 0.47}] [expr {$xs + 0.13}] [expr {$rowY + $side * 3.03}]
+        rect via1 [expr {$xs - 0.13}] [expr {$rowY + $side * 0.5}] [expr {$xs + 0.13}] [expr {$rowY + $side * 3.0}]
+    }
+    gate $x [expr {$rowY - $unitPad}] $track([expr {$i == 6 ? "gateL" : "gateH"}])
+}
+
+# drains on the lower bus, sources on the upper one
+rect m2 [expr {$cx(ccp) + $ring(ccp) - 0.14}] [expr {$rowY - 3.1}] [expr {$last - 0.8}] [expr {$rowY - 0.4}]
+rect m2 [expr {$rowX - 0.2}] [expr {$rowY + 0.4}] [expr {$last + 1.2}] [expr {$rowY + 3.1}]
+
+# COMPENSATION CAPACITOR
+
+# Mirrored so that the top plate faces the switches. Their metal3 starts 1.48 um
+# from the capm edge (x = 20.16), clear of the 1.34 um that capm.11 asks.
+box values 0um -8.35um 0um -8.35um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cc w 18.5 l 18.5
+select cell cc
+sideways
+select clear
+
+# bottom plate to the PD bus over the switches, top plate to the CC_TOP track
+via2 $rowX [expr {$rowY + 2.5}]
+rect m3 [expr {$rowX - 0.17}] [expr {$rowY + 2.3}] [expr {$rowX + 0.17}] 9.6
+rect m3 20.2 9.0 [expr {$rowX + 0.17}] 9.6
+rect m4 19.9 [expr {$track(ccTop) - 0.2}] 22.0 [expr {$track(ccTop) + 0.2}]
+via3 21.8 $track(ccTop)
+
+# PORTS
+
+patch m1 $ringX $yn 0.15 0.2
+patch viali $ringX $yn 0.085 0.085
+pin VDD m2 [expr {$rowX + 1.0}] [expr {$rowY - 1.75}]
+pin VSS m1 $ringX [expr {$yn + 0.15}]
+pin PD m2 [expr {$rowX + 1.0}] [expr {$rowY + 1.75}]
+pin VG m3 [expr {$col(hold) - 0.6}] $track(vg)
+pin RANGE m3 [expr {$col(hold) + 0.6}] $track(rangeC)
+
+gds write build/layout/feedback.gds
+quit -noprompt

@@ -1,0 +1,33 @@
+"""Layout picture of a drawn block for the datasheet, from its GDS, with the PDK's layer colours."""
+
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: layout_png.py CELL.gds CELL.png")
+    gds, png = sys.argv[1:]
+    if not os.path.isfile(gds):
+        sys.exit(f"layout_png: no layout {gds}")
+
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+
+    # 800 pixels wide, height from the cell's aspect ratio
+    box = view.active_cellview().cell.dbbox()
+    height = max(200, int(800 * box.height() / box.width()) + 40)
+    view.save_image(png, 800, height)
+
+
+if __name__ == "__main__":
+    main()

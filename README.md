@@ -25,56 +25,77 @@ A subthreshold feedback nFET holds the photodiode node. Its gate is driven by an
 | RANGE | digital input | low selects range L, high selects range H |
 | OUT | analog output | log voltage into a 2 pF sampling load |
 
-| Cell | Contents |
-|---|---|
-| bias_ref | weak-inversion beta multiplier (nfet_01v8 pair 1:8, res_high_po), pfet_01v8 mirror, VBN branch, start-up leg that acts whenever the core current is low |
-| loop_amp | five nfet_01v8 input units and ten pfet_01v8 load units on VBP, four and eight of them switched in at their sources on range H |
-| feedback | Mfb_L and ten-unit Mfb_H selected by transmission gates in their gate paths, 0.69 pF MIM compensation capacitor from VG to PD |
-| follower | nfet_01v8_lvt source follower in an isolated p-well with its body on OUT, five-unit nfet_01v8 sink on VBN |
+| Cell | Contents | View in sign-off |
+|---|---|---|
+| bias_ref | weak-inversion beta multiplier (nfet_01v8 pair 1:8, res_high_po), pfet_01v8 mirror, VBN branch, start-up leg that acts whenever the core current is low | schematic |
+| loop_amp | five nfet_01v8 input units (four 10 um fingers each) and ten pfet_01v8 load units on VBP; on range H four input units are switched in at their sources and eight load units at their drains | drawn, extracted |
+| feedback | Mfb_L and ten-unit Mfb_H selected by transmission gates in their gate paths; 0.69 pF MIM lead capacitor from its own plate node to PD, joined to Mfb_H's gate on range H and held near VG by a picosiemens hold on range L | drawn, extracted |
+| follower | nfet_01v8_lvt source follower in an isolated p-well with its body on OUT, five-unit nfet_01v8 sink on VBN | schematic |
+
+The lead capacitor holds the phase margin at the top of range H, where the amplifier's gain of about 30 is twice what the loop can take without it. Range L does not see it, so its bandwidth at 10 nA stays above 60 kHz. A range change moves the capacitor's plate by tens of mV rather than by VG, and the load units are switched at their drains so that none of their stored charge reaches VG. After a change of range at 10 nA OUT is back within 1 mV in at most 24 us.
 
 ## Results
 
-Every figure below comes from the schematic (junction areas and estimated wire loads, no layout yet) and was made by the run `signoff run signoff/scarlet_cone.toml` of this revision, which is the run that CI makes. The tt column is also what `make main` prints. Range L is RANGE low, range H is RANGE high.
+Every figure below was made by the run `signoff run signoff/scarlet_cone.toml` of this revision, which is the run that CI makes. loop_amp and feedback are simulated from their extracted layouts (capacitance only), and bias_ref and follower from their schematics with junction areas and estimated wire loads. signoff labels such a mixed run "met on the schematic". The tt column is also what `make main` prints. Range L is RANGE low, range H is RANGE high.
 
-| Row | Condition | Limit | tt | Worst corner |
+| Row | Condition | Limit | tt | Worst of five corners |
 |---|---|---|---|---|
-| function_tt, function | OUT change per decade, both ranges, from power-up | 55 to 115 mV | 77.8 to 82.2 mV | 70.9 mV (slow_cold), 92.9 mV (fast_hot) |
-| slope_l / slope_h | best fit against ln(I) | 55 to 115 mV/decade | 79.8 / 79.9 | 72.8 (slow_cold), 90.3 (fast_hot) |
-| conformity_l / conformity_h | largest distance from the fit | at most 8 mV | 1.68 / 1.65 mV | 2.00 mV (fast_hot) |
-| slope and conformity, 30 mismatch samples | tt, both ranges | as above | 79.76 to 79.88 mV/decade, at most 1.68 mV | |
-| bandwidth | 10 nA, range L, .ac | at least 20 kHz | 42.0 kHz | 35.8 kHz (fast_hot) |
-| overshoot_l_bottom / l_top | 1 to 1.1 nA / 90.9 to 100 nA, range L | at most 30% | 0.4% / 1.4% | 4.6% (slow_cold, l_top) |
-| overshoot_h_bottom / h_top | 10 to 11 nA / 909 nA to 1 uA, range H | at most 30% | 0.5% / 11.1% | 14.6% (slow_cold, h_top) |
-| stability_l / stability_h | 100 nA range L / 1 uA range H | at least 45 deg | 77.9 / 58.5 deg | 53.3 deg (slow_cold, h) |
-| noise | 10 Hz to 10 kHz, 10 nA, range L | at most 0.15% | 0.126% | 0.133% (slow_cold) |
-| supply_current | range H, 1 uA | at most 34 uA | 19.0 uA | tt only |
-| startup | 20 us supply ramp | at most 50 us | 16.8 us | 19.2 us (slow_cold) |
-| bandwidth_stretch | as bandwidth | at least 60 kHz | 42.0 kHz, not met | |
-| noise_stretch | as noise | at most 0.08% | 0.126%, not met | |
+| function_tt, function | OUT change per decade, both ranges, from power-up | 55 to 115 mV | 77.8 to 82.2 mV | 70.9 mV (slow_cold), 93.1 mV (slow_hot) |
+| slope_l / slope_h | best fit against ln(I) | 55 to 115 mV/decade | 79.8 / 79.9 | 72.8 (slow_cold), 90.5 (slow_hot) |
+| conformity_l / conformity_h | largest distance from the fit | at most 8 mV | 1.68 / 1.65 mV | 2.01 mV (fast_hot, range L) |
+| slope and conformity, 30 mismatch samples | tt, both ranges | as above | 79.76 to 79.87 mV/decade, at most 1.68 mV | |
+| bandwidth | 10 nA, range L, .ac | at least 20 kHz | 117 kHz | 74.9 kHz (fast_hot) |
+| overshoot_l_bottom / l_top | 1 to 1.1 nA / 90.9 to 100 nA, range L | at most 30% | 0% / 12.4% | 20.3% (slow_cold, l_top) |
+| overshoot_h_bottom / h_top | 10 to 11 nA / 909 nA to 1 uA, range H | at most 30% | 0.6% / 9.8% | 13.0% (slow_cold, h_top) |
+| stability_l / stability_h | 100 nA range L / 1 uA range H | at least 45 deg | 58.7 / 59.6 deg | 49.5 deg (slow_cold, l) |
+| noise | 10 Hz to 10 kHz, 10 nA, range L | at most 0.15% | 0.126% | 0.132% (slow_cold) |
+| supply_current | range H, 1 uA | at most 34 uA | 19.1 uA | tt only |
+| startup | 20 us supply ramp | at most 50 us | 17.0 us | 19.3 us (slow_cold) |
+| bandwidth_stretch | as bandwidth | at least 60 kHz | 117 kHz | 74.9 kHz (fast_hot), met |
+| noise_stretch | as noise | at most 0.08% | 0.126%, not met | 0.132% (slow_cold) |
 | model_agreement | Verilog-A model against transistors | at most 5 mV | not built | |
 
-The two stretch rows gate nothing. The bandwidth stretch was given up for phase margin at the top of range H (see doc/design_notes.rst), and the noise stretch is out of reach because the feedback transistor alone gives 0.097% in the kit's noise model. Items that are not met or not built yet are listed in signoff/pending, which CI prints.
+The two stretch rows gate nothing. The noise stretch is out of reach because the feedback transistor alone gives 0.097% in the kit's noise model. The function bench also changes RANGE both ways at 10 nA and at 100 nA. At the five corners OUT settles within 1 mV in 1.1 to 24.2 us after a change at 10 nA and in 1.7 to 3.1 us at 100 nA, and PD leaves its hold point by at most 13.5 mV.
+
+The drawn blocks have configurations of their own, each with one row that the whole circuit rests on, run on the extracted layout at the same five corners (`signoff run signoff/loop_amp.toml` and `signoff run signoff/feedback.toml`).
+
+| Block | Row | Limit | Result | Area |
+|---|---|---|---|---|
+| loop_amp | gain at 1 kHz, both ranges | 20 to 40 | 23.9 (fast_hot) to 31.8 (slow_cold) | 87.8 x 22.9 um |
+| feedback | range L gate law, distance from the fit against ln(I), 1 to 100 nA | at most 2.5 mV | 1.68 to 1.84 mV | 78.6 x 18.9 um |
+
+Both pass DRC (the kit's KLayout deck and Magic's full rules) and LVS. Items that are not met or not built yet are listed in signoff/pending, which CI prints.
+
+![loop_amp layout](doc/loop_amp_layout.png)
+
+![feedback layout](doc/feedback_layout.png)
+
+The pictures are written by tools/layout_png.py (`make pictures`) from the GDS that `make layout` builds.
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every row of the specification at the tt, slow_cold and fast_hot corners, the mismatch rows and the planted faults. Only a last line of SIGNOFF PASS is signed off. This revision ends with SIGNOFF OPEN, because the Verilog-A model, the layouts and two planted faults are not built yet. The other tools are ngspice 45 with the sky130A models under $PDK_ROOT, and Tcl 8.6 with tcltest.
+The project needs the `signoff` command. Only a last line of SIGNOFF PASS is signed off. signoff/scarlet_cone.toml judges every row of the specification at the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), the mismatch rows and the start-up fault, with loop_amp and feedback taken from their layouts. It ends with SIGNOFF OPEN in this revision, because the Verilog-A model and its row are not built yet. signoff/loop_amp.toml and signoff/feedback.toml, of kind analog, run DRC, LVS, extraction and their own row on one drawn block each, at the same corners from signoff/include/corners.toml, and end with SIGNOFF PASS. loop_amp's configuration also plants the layout fault. The other tools are ngspice 45 with the sky130A models under $PDK_ROOT, Magic 8.3 and Netgen for the layouts, KLayout's Python module for the layout pictures, and Tcl 8.6 with tcltest.
 
 Set-up commands:
 
 ```
+make layout   # both drawn blocks, from layout/*.tcl into build/layout/
 make main     # every row bench on the whole IP at tt, printing its figures
 make test     # tcltest suite of the measurement code
 ```
 
-`make signoff` runs the whole sign-off as CI does. `make char`, `make blocks` and `make powerup` run the single-device, block and power-up benches at every corner.
+`make signoff` runs the sign-off of the whole IP. `.ci/run` builds the layouts, runs the tests and then every configuration in signoff/; it took WALL_TIME on 8 cores. `make char`, `make blocks` and `make powerup` run the single-device, block and power-up benches at every corner. `make crossings` runs every row and block bench at the supply crossings (ff at 1.62 V and ss at 1.98 V, at 0 C and 70 C) and with the passives against the transistors, and writes doc/crossings.md. `make rangeheld` changes range after the lead capacitor's plate has rested for half a second on range L.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top level scarlet_cone.spice that only wires them |
-| benches/ | plain ngspice decks, one a row bench, plus device, block and power-up benches |
-| tools/logfit.tcl | least-squares fit of OUT against ln(I), run after dc_sweep |
+| layout/ | Magic Tcl scripts that draw loop_amp and feedback from the kit's device generators |
+| benches/ | plain ngspice decks, one a row bench, plus device, block, power-up and range-change benches |
+| tools/logfit.tcl | least-squares fit of OUT against ln(I), run after dc_sweep and block_feedback |
+| tools/crossings.tcl | runs the crossings outside CI and writes doc/crossings.md |
+| tools/layout_png.py | layout pictures for the documents, with KLayout's Python module |
 | tests/ | tcltest suite (tests/all.tcl), synthetic sweeps in tests/cases/ (generated by tests/cases/make_cases.tcl), planted faults in tests/faults/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and design review |
+| signoff/ | sign-off configurations, the locked limits, the drawn blocks' corners, the crossings configuration and the pending list |
+| doc/ | design notes, design review, crossings results and layout pictures |
