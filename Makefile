@@ -68,5 +68,6 @@ build/layout/%.gds: layout/%.tcl
 
 # layout pictures for the datasheet
 pictures: layout
-	$(PYTHON_EXE) tools/layout_png.py build/layout/loop_amp.gds doc/loop_amp_layout.png
-	$(PYTHON_EXE) tools/layout_png.py build/layout/feedback.gds doc/feedback_layout.png
+	@for cell in $(LAYOUT_CELLS); do \
+		$(PYTHON_EXE) tools/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
