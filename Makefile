@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := loop_amp feedback
 
-.PHONY: test main signoff char blocks powerup rangeheld cases layout pictures crossings
+.PHONY: test main signoff char blocks powerup rangeheld cases layout pictures crossings model
 
 # tcltest suite of the measurement code
 test:
@@ -65,6 +65,13 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { echo "layout: $@ was not written, see build/layout/$*.log" >&2; exit 1; }
+
+# Verilog-A model of the whole IP, compiled for ngspice
+model: build/model/scarlet_cone.osdi
+
+build/model/scarlet_cone.osdi: models/scarlet_cone.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # layout pictures for the datasheet
 pictures: layout
