@@ -97,8 +97,10 @@ module scarlet_cone_model(VDD, VSS, PD, RANGE, OUT);
         cvg = (1 - weight) * cvg_l + weight * cvg_h;
         cgp = (1 - weight) * cgp_l + weight * cgp_h;
         I(VG, VSS) <+ gm * (v_pd - trip) + g_min * v_gate;
-        I(VG, VSS) <+ ddt(cvg * v_gate);
-        I(VG, PD) <+ ddt(cgp * V(VG, PD));
+        // Capacitor currents rather than charges, so that a range change moves
+        // no charge through PD, as the transistors hold C_c's plate while idle.
+        I(VG, VSS) <+ cvg * ddt(v_gate);
+        I(VG, PD) <+ cgp * ddt(V(VG, PD));
 
         // RAIL CLAMPS
         over_top = (v_gate - v_supply) / v_clamp;

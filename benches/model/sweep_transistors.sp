@@ -1,0 +1,36 @@
+model bench: whole front end on transistors, both ranges swept over two decades
+.include header.spice
+.include cells.spice
+.include cells/scarlet_cone.spice
+.options sparse
+
+* SUPPLY AND RANGE
+vdd vdd 0 {vdd}
+vrange_l range_src_l 0 0
+rrange_l range_src_l range_l 1k
+vrange_h range_src_h 0 {vdd}
+rrange_h range_src_h range_h 1k
+
+* RANGE L FROM 1 NA, RANGE H FROM 10 NA
+vdecade decade 0 0
+xdut_l vdd 0 pd_l range_l out_l scarlet_cone
+bphoto_l pd_l 0 i = 1n * pow(10, v(decade))
+xdut_h vdd 0 pd_h range_h out_h scarlet_cone
+bphoto_h pd_h 0 i = 10n * pow(10, v(decade))
+
+* PHOTODIODES AND SAMPLING LOADS
+cpd_l pd_l 0 10p
+bdark_l pd_l 0 i = 20p * pow(2, (temper - 70) / 10)
+xload_l0 out_l 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xload_l1 out_l 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+cpd_h pd_h 0 10p
+bdark_h pd_h 0 i = 20p * pow(2, (temper - 70) / 10)
+xload_h0 out_h 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xload_h1 out_h 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+.control
+set wr_singlescale
+dc vdecade 0 2 0.05
+wrdata transistors.txt v(out_l) v(pd_l) v(xdut_l.xcore.vg) v(out_h) v(pd_h) v(xdut_h.xcore.vg)
+.endc
+.end
