@@ -180,7 +180,7 @@ proc bench::run {} {
         append inputs ".param vg_$range=[format %.6f $vg($range)] vpd_$range=[format %.6f $vpd($range)]\n"
     }
     write inputs.spice $inputs
-    set names {gm_l gm_h go_l go_h camp_l camp_h cin_amp cgate_l cgate_h cgp_l cgp_h cpd_fb cin_follower}
+    set names {gm_l gm_h go_l go_h camp_l camp_h cpdvg_l cpdvg_h cin_amp cgate_l cgate_h cgp_l cgp_h cpd_fb cin_follower}
     set log [ngspice blocks_ac.sp]
     check_reference $log
     set small [modelfit::read_figures $log $names]
@@ -197,7 +197,9 @@ proc bench::run {} {
             dict set card n_$range $n
             dict set card m_$range $m
         }
-        dict set card cgp_$range [dict get $small cgp_$range]
+        # VG to PD: the feedback gate's share (C_c on range H) and the input units'
+        # gate-drain capacitance, which the loop gain multiplies at PD
+        dict set card cgp_$range [expr {[dict get $small cgp_$range] + [dict get $small cpdvg_$range]}]
         lassign $trip($range) c0 c1 c2 c3
         dict set card tr0_$range $c0
         dict set card tr1_$range $c1
@@ -205,15 +207,16 @@ proc bench::run {} {
         dict set card tr3_$range $c3
         dict set card gm_$range [dict get $small gm_$range]
         # VG's own node: the amplifier, the feedback gates to ground and the follower
-        dict set card cvg_$range [expr {[dict get $small camp_$range] + [dict get $small cgate_$range] \
-            - [dict get $small cgp_$range] + [dict get $small cin_follower] + $wire_vg}]
+        dict set card cvg_$range [expr {[dict get $small camp_$range] - [dict get $small cpdvg_$range] \
+            + [dict get $small cgate_$range] - [dict get $small cgp_$range] \
+            + [dict get $small cin_follower] + $wire_vg}]
     }
     dict set card vg_ref $vg_ref
     dict set card a_sf $a_sf
     dict set card v_sf $v_sf
     dict set card r_sf $r_sf
-    dict set card c_pd [expr {[dict get $small cin_amp] + [dict get $small cpd_fb] \
-        - [dict get $small cgp_l] + $wire_pd}]
+    dict set card c_pd [expr {[dict get $small cin_amp] - [dict get $small cpdvg_l] \
+        + [dict get $small cpd_fb] - [dict get $small cgp_l] + $wire_pd}]
     set text ".model scmodel scarlet_cone_model\n"
     dict for {name value} $card {
         append text "+ $name=[format %.6g $value]\n"
