@@ -146,11 +146,13 @@ unless another command is named.
      - Block benches chose their bias from the supply voltage, which is wrong
        at slow_hot and fast_cold.
      - medium
-     - block_loop_amp and block_follower take their bias from bias_ref
-       instances.
-     - ``make blocks`` at the five corners; loop_amp's gain row
-     - the reference in the block runs equals the whole circuit's at each
-       corner (0.808 to 1.309 uA)
+     - Every block bench and every block run of the model bench takes its
+       bias from a bias_ref instance; the model bench gives each
+       small-signal copy a bias_ref of its own.
+     - ``make blocks`` at the five corners; loop_amp's gain row; the model
+       bench's iref_ua and row model_agreement
+     - closed: the reference in the block runs equals the whole circuit's at
+       each corner (0.808 to 1.309 uA); model_agreement at most 0.37 mV
    * - R16
      - ss at 70 C and ff at 0 C were never signed.
      - medium
@@ -203,6 +205,12 @@ unless another command is named.
      - The model cannot reach 5 mV with one n and a block run at a fixed
        source voltage.
      - medium
-     - Open. The Verilog-A model and its bench are not built yet.
-     - row model_agreement (planned)
-     - not built
+     - The model carries its own body coefficient m beside n for each range,
+       fitted with the feedback block's source held at the trip voltage that
+       loop_amp's block run gives at that corner, plus and minus 40 mV. The
+       trip voltage is a cubic in VG over each range's own window, not one
+       gain.
+     - row model_agreement; the model bench prints vpd_block beside
+       vpd_circuit for each range
+     - closed: at most 0.37 mV (slow_hot); block and in-circuit V_PD agree
+       to 0.01 mV at every corner
