@@ -283,6 +283,37 @@ Smaller ones
   against 17 uV). W = 60 would meet it but adds 80 fF on VG, so W = 40 was
   kept. The noise row still holds at every corner.
 
+Model bench
+~~~~~~~~~~~
+
+The model bench (tools/model_bench.tcl, row model_agreement) runs the blocks
+at the corner it is given, fits every parameter of models/scarlet_cone.va from
+those runs, and compares the model with the whole circuit over both range
+sweeps. Three of its first versions failed.
+
+- The first DC deck held VG at each swept value by a servo on PD with a gain
+  of 100 around the amplifier. Newton needed about 0.2 s a point, and 2,680
+  points took 9 minutes at slow_cold. The amplifier is now swept open loop
+  from PD, coarsely and then in 0.25 mV steps over the 41 mV where VG lies
+  between 0.3 V and VDD - 0.2 V, and the feedback block's source is held at
+  that run's trip voltage plus offsets of -40 to +40 mV. The whole bench takes
+  about 35 s a corner.
+- The small-signal deck first gave all its amplifier copies one bias_ref.
+  The copy whose VG swung 30 V per volt of input coupled through the load
+  units' gate capacitance into VBP and into every other copy, and VG's
+  capacitance came out negative. Every copy now has its own bias_ref.
+- With those two mended, the model's DC error was 0.25 mV at tt, but its
+  bandwidth at 10 nA on range L was 143 kHz against 117 kHz on the
+  transistors. The input units' gate-drain capacitance (59 fF on range L)
+  was measured with VG held, so the model missed its Miller share at PD, about
+  1.8 pF. It is now taken from the input admittance with VG held and with VG
+  free, and is added to the model's VG-to-PD capacitance. The model then gave
+  117.9 kHz against 117.2 kHz, and at the other range ends 1.34 against 1.38
+  MHz (100 nA, L), 3.82 against 3.70 MHz (1 uA, H) and 35.5 against 37.1 kHz
+  (10 nA, H), with peaking within 0.5 dB. These comparisons were a one-off
+  .ac deck in the tt run folder of ``signoff sim signoff/scarlet_cone.toml
+  model --corner tt``.
+
 Runs outside CI
 ---------------
 
