@@ -2,7 +2,7 @@ CONFIG := signoff/scarlet_cone.toml
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 ROW_BENCHES := function dc_sweep bandwidth overshoot stability noise supply startup
 CHAR_BENCHES := char_feedback char_noise
-BLOCK_BENCHES := block_bias_ref block_loop_amp block_feedback block_follower
+BLOCK_BENCHES := block_bias_ref block_loop_amp block_feedback block_follower block_pd_sink
 
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
@@ -37,10 +37,11 @@ blocks:
 		signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	done; done
 
-# recovery of OUT after power-up at 1 nA and 10 nA, at every corner
+# recovery of OUT after power-up, 1 nA on range L and 10 nA on range H, at every corner
 powerup:
 	@for corner in $(CORNERS); do \
-		signoff sim $(CONFIG) powerup --corner $$corner --at iph=1e-9,1e-8 || exit 1; \
+		signoff sim $(CONFIG) powerup --corner $$corner --at iph=1e-9 || exit 1; \
+		signoff sim $(CONFIG) powerup --corner $$corner --at iph=1e-8 --at range_h=1 || exit 1; \
 	done
 
 # a change to range H at 10 nA after CC_TOP has rested for half a second, at every corner

@@ -15,10 +15,8 @@ vrange range_in 0 pwl(0 0 900u 0 900.02u {vdd} 1150u {vdd} 1150.02u 0
 + 1250u 0 1250.02u {vdd} 1450u {vdd} 1450.02u 0)
 rrange range_in range 1k
 
-* PHOTOCURRENT DECADES, 1 us edges
-* Power-up is at 100 nA. At 1 nA the photodiode node, left above its hold
-* point while the bias starts, takes about half a millisecond to come down.
-iphoto pd 0 pwl(0 100n 200u 100n 201u 10n 400u 10n 401u 1n 800u 1n 801u 10n
+* PHOTOCURRENT DECADES, 1 us edges, from power-up at 1 nA
+iphoto pd 0 pwl(0 1n 200u 1n 201u 10n 400u 10n 401u 100n 600u 100n 601u 10n
 + 1000u 10n 1001u 100n 1050u 100n 1051u 1u 1100u 1u 1101u 100n
 + 1350u 100n 1351u 10n)
 
@@ -26,9 +24,9 @@ iphoto pd 0 pwl(0 100n 200u 100n 201u 10n 400u 10n 401u 1n 800u 1n 801u 10n
 tran 100n 1600u
 
 * settled OUT, the last 20 us before each change
-meas tran l_100n avg v(out) from=180u to=200u
+meas tran l_1n avg v(out) from=180u to=200u
 meas tran l_10n avg v(out) from=380u to=400u
-meas tran l_1n avg v(out) from=780u to=800u
+meas tran l_100n avg v(out) from=580u to=600u
 meas tran l_10n_again avg v(out) from=880u to=900u
 meas tran h_10n avg v(out) from=980u to=1000u
 meas tran h_100n avg v(out) from=1030u to=1050u

@@ -10,12 +10,14 @@ xbias VDD VSS VBP VBN bias_ref
 xamp VDD VSS PD_AMP VG VBP RANGE loop_amp
 xfb VDD VSS PD VG RANGE feedback
 xfol VDD VSS VG OUT VBN follower
+xsink VDD VSS PD VG VBN VBP pd_sink
 
 * ESTIMATED WIRE LOADS
 * Routes between the blocks only; each drawn block's own wiring is in its extraction.
 * VG is kept short because its capacitance sets the loop's second pole.
 cwire_pd PD VSS 20f
 cwire_vg VG VSS 10f
+cwire_vg_sink VG VSS 3f $ tap to the sink's sense gate
 cwire_vbp VBP VSS 15f
 cwire_vbn VBN VSS 10f
 cwire_out OUT VSS 10f

@@ -230,24 +230,115 @@ also cut their drain junction on VG and raised stability_l at slow_cold from
 on Mfb_H's gate and 39 fF on CC_TOP, of which 31 fF is the MIM capacitor's own
 fringe, which Magic extracts beside the device.
 
-Photodiode node stranded after power-up at low light
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Photodiode node stranded after power-up at low light (R12, R20)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Cause. While the reference starts, the start-up leg pulls VBP low and every
-load unit drives VG to the supply, so the feedback transistor charges the
-photodiode node past its hold point before the amplifier is biased. Only the
-photocurrent can discharge it. The first function bench powered up at 1 nA and
-read OUT = 1 mV after 400 us.
+Cause. Until the reference starts, the photocurrent pulls PD below 0 V. Then
+the start-up leg pulls VBP low and every load unit drives VG to the supply, so
+the feedback transistor charges the photodiode node past its hold point before
+the amplifier can bring VG back. The amplifier then holds VG near ground, and
+only the photocurrent can discharge the node. In the dark (20 pA at 70 C) this
+takes seconds.
 
-Measured with ``make powerup``: the node overshoots by 42 to 64 mV, and OUT
-comes within 1 mV of its final value 390 to 550 us after power-up at 1 nA and
-66 to 82 us at 10 nA. In the dark (20 pA at 70 C) this would take seconds.
+A sink that turns off at a fixed VG cannot fix it in time. Between 0.3 and
+0.9 V the amplifier's large-signal gain is about 20, so at tt and 1 nA VG
+reaches 0.3 V only when PD is still 25 to 30 mV above its hold point, and the
+photocurrent needs more than 300 us for the rest. A fixed level much closer to
+the operating range is not possible either. VG sits at 0.50 V on range H in
+the dark at fast_hot and at 1.0 V at 1 nA on range L at slow_cold. VG levels at
+given photocurrents in this section come from a scratch operating-point run of
+the whole circuit.
 
-Fix. Not fixed in this revision. The function bench powers up at 100 nA and
-then walks the decades down, so that it measures the log law and not this
-recovery. A discharge path for the photodiode node, enabled only while VG sits
-near ground, is the candidate fix. It must leak well below the 20 pA dark
-current when off.
+Fix. The new leaf cell pd_sink, in scarlet_cone_core, holds a current sink on
+PD under a latch. No drawn block changed.
+
+- The sink is a VBN mirror (nfet_01v8, W=1 L=4) with its gate switched between
+  VBN and VSS, so no switch carries photocurrent. It draws 140 to 280 nA,
+  about ten times the first plan, so that the loop on range H can lift VG
+  past the release level.
+- The latch sets when VG stays below the set level for 2 to 4 us. The delay
+  keeps it from setting on the short dips of VG at range changes (down to
+  0.34 V for less than 300 ns after a change to range L at 10 nA at fast_hot,
+  in a scratch run of the function bench).
+- Once set, the sense device's source sits on a diode, and the latch releases
+  only when VG reaches a level that follows the amplifier's trip voltage plus
+  the feedback transistor's gate voltage. At every corner this level is within
+  -10 to +36 mV of VG at 1 nA on range L.
+- While the sink is on, the loop lifts VG until the feedback transistor
+  carries the photocurrent plus the sink current. On range H at 10 nA that is
+  about 50 mV above the release level at slow_cold, the closest corner, and
+  more elsewhere. After release PD is at or just below its hold point, so the
+  feedback transistor finishes the recovery.
+- The sense gate adds about 2 fF to VG, and we booked 3 fF for its route.
+
+Block figures, with PD held at 0.54 V, the top of its hold range (``signoff
+sim signoff/scarlet_cone.toml block_pd_sink --corner C``, schematic):
+
+==========  =========  ======  ==========  ======  =========
+Corner      Sink (nA)  Set     Release     Delay   Leak (pA)
+==========  =========  ======  ==========  ======  =========
+tt          190        0.385   0.888       2.7 us  0.58
+slow_cold   138        0.447   1.032       2.7 us  0.54
+slow_hot    169        0.367   0.831       3.9 us  0.97
+fast_cold   230        0.381   0.873       2.2 us  0.55
+fast_hot    277        0.311   0.711       2.5 us  1.47
+==========  =========  ======  ==========  ======  =========
+
+Set and release are VG levels in V. The leak is that of the sink when off,
+with VG at 0.5 V. At fast_hot it is below the 2 pA limit, and about 0.54 pA of
+it is ngspice's GMIN across the sink's drain junction.
+
+Power-up with loop_amp and feedback extracted (``make powerup``). Figures are
+PD's peak above its hold point and the last time OUT is more than 1 mV from its
+final value, from the start of the 20 us ramp, at 1 nA on range L and 10 nA on
+range H. "Before" is the same run with pd_sink left out of the core.
+
+==========  ==============  ==============  ==============  ==============
+Corner      1 nA L before   1 nA L after    10 nA H before  10 nA H after
+==========  ==============  ==============  ==============  ==============
+tt          73 mV, 651 us   78 mV, 67 us    158 mV, 218 us  95 mV, 40 us
+slow_cold   81 mV, 760 us   90 mV, 66 us    250 mV, 326 us  276 mV, 60 us
+slow_hot    93 mV, 885 us   102 mV, 80 us   231 mV, 301 us  238 mV, 59 us
+fast_cold   not settled     147 mV, 68 us   201 mV, 269 us  147 mV, 38 us
+fast_hot    not settled     121 mV, 92 us   231 mV, 298 us  217 mV, 45 us
+==========  ==============  ==============  ==============  ==============
+
+OUT is within 1 mV at most 92 us after the start of the ramp, against the 150
+us required. The peak is set by the first charge of PD, before the amplifier
+is biased. The sink cannot reduce it, and it moves by tens of mV either way
+with the timing of the reference's start.
+
+The function bench now powers up at 1 nA and walks the decades up. With the
+new history of CC_TOP, OUT settles within 1 mV in 15.9 to 29.2 us after the
+change to range H at 10 nA (1.1 to 24.2 us before). The same profile without
+pd_sink gave 27.3 us at tt and 17.8 us at fast_hot in a scratch run, so the
+change comes from the history and not from the sink. In a scratch run in the
+dark at tt, slow_cold and fast_hot the latch released 20 to 46 us after the
+start of the ramp on both ranges. A scratch run of the power-up bench at the
+supply crossings (ff at 1.62 V and ss at 1.98 V, at 0 C and 70 C) gave 45 to
+103 us.
+
+Whole sign-off (``signoff run signoff/scarlet_cone.toml``), worst corner
+before and after the sink:
+
+================  ================  ================
+Row               Before            After
+================  ================  ================
+function          70.87 mV (sc)     70.97 mV (sc)
+stability_l       49.49 deg (sc)    49.22 deg (sc)
+stability_h       54.84 deg (sc)    54.76 deg (sc)
+overshoot_l_top   20.28 % (sc)      20.54 % (sc)
+noise             0.1323 % (sc)     0.1323 % (sc)
+supply_current    19.07 uA (tt)     19.10 uA (tt)
+startup           19.30 us (sc)     19.32 us (sc)
+bandwidth         74.88 kHz (fh)    74.92 kHz (fh)
+================  ================  ================
+
+Here sc is slow_cold and fh is fast_hot. The supply current rises by the sense
+current of about 20 nA, and stability_l loses 0.27 deg to the extra load on VG.
+Every row is still met, and the planted start-up fault still fails its row.
+``make crossings`` was not rerun with pd_sink, so doc/crossings.md still shows
+the previous revision.
 
 Well diode leakage in ngspice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

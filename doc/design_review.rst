@@ -35,7 +35,7 @@ unless another command is named.
      - rows slope_l, slope_h, function at slow_cold; block_follower;
        char_feedback
      - follower gain 0.986 (``make blocks``); slope 72.8 mV/decade and
-       function 70.9 mV at slow_cold
+       function 71.0 mV at slow_cold
    * - R2
      - Phase margin at 1 uA on range H, slow_cold, with A above 16 and 0.3 pF
        on VG.
@@ -118,10 +118,11 @@ unless another command is named.
      - Power-up at 1 nA leaves the photodiode node 42 to 64 mV above its
        hold point; OUT needs 390 to 550 us, seconds in the dark.
      - medium
-     - Open. The repair is the current-limited sink of R20, which is not built
-       yet.
-     - ``make powerup``
-     - not fixed; the function bench powers up at 100 nA
+     - The sink of R20. The function bench now powers up at 1 nA.
+     - ``make powerup``; function bench
+     - OUT within 1 mV 38 to 92 us after the start of the ramp at 1 nA on
+       range L and 10 nA on range H (``make powerup``), against 218 us to
+       not settled in 900 us without the sink
    * - R13
      - The lead capacitor on VG caps range L's bandwidth at 10 nA at 33 to 49
        kHz against the 60 kHz stretch.
@@ -131,8 +132,8 @@ unless another command is named.
        diode-connected PMOS on range L.
      - rows bandwidth_stretch, bandwidth, stability_l, stability_h,
        overshoot_l_top; block_feedback prints the hold's conductance
-     - 74.9 kHz (fast_hot), stability_l 49.5 deg and stability_h 54.8 deg
-       (slow_cold), overshoot_l_top 20.3%; hold 2.2 to 13.6 pS against 0.1 nS
+     - 74.9 kHz (fast_hot), stability_l 49.2 deg and stability_h 54.8 deg
+       (slow_cold), overshoot_l_top 20.5%; hold 2.2 to 13.6 pS against 0.1 nS
    * - R14
      - The function bench printed a settling time equal to its window for an
        OUT that had not settled.
@@ -140,7 +141,7 @@ unless another command is named.
      - Settling times that fall in the last 10 us of their window print as
        not settled.
      - function bench at every corner
-     - every change settled inside its window; longest 24.2 us (slow_cold, L
+     - every change settled inside its window; longest 29.2 us (slow_cold, L
        to H at 10 nA)
    * - R15
      - Block benches chose their bias from the supply voltage, which is wrong
@@ -173,7 +174,7 @@ unless another command is named.
        the eight range H load units emptying their source nodes into VG after
        their switches opened; they are now switched at their drains.
      - function bench, PD's excursion and OUT's settling after each change
-     - OUT within 1 mV in 4.0 to 10.1 us at 10 nA, 1.7 to 2.3 us at 100 nA;
+     - OUT within 1 mV in 4.0 to 10.1 us at 10 nA, 1.7 to 2.4 us at 100 nA;
        PD at most 3.4 mV above its hold point
    * - R19
      - RANGE L to H at 10 nA with the plate on Mfb_H's idle gate: its charge
@@ -182,15 +183,16 @@ unless another command is named.
      - CC_TOP as in R13. CC_TOP rests above VG (design notes, CC_TOP hold),
        so a change to range H pulls PD down, which Mfb_H answers.
      - function bench; ``make rangeheld`` after CC_TOP has rested
-     - OUT within 1 mV in 1.1 to 24.2 us at 10 nA and 2.3 to 3.1 us at 100 nA;
+     - OUT within 1 mV in 15.9 to 29.2 us at 10 nA and 2.4 to 3.1 us at 100 nA;
        9.2 to 13.5 us after CC_TOP has rested (``make rangeheld``)
    * - R20
      - The power-up repair cannot be done in the start-up sequence alone.
      - medium
-     - Open. A current-limited sink on PD, on while VG is far below its
-       operating range, in a leaf cell of its own, is not built yet.
-     - ``make powerup`` (planned)
-     - not built
+     - Leaf cell pd_sink: a 140 to 280 nA VBN mirror on PD, switched at its
+       gate by a latch that sets while VG is below 0.31 to 0.45 V and
+       releases near VG's 1 nA level on range L (design notes).
+     - ``make powerup``; block_pd_sink
+     - recovery as in R12; leak when off 1.47 pA at fast_hot, below 2 pA
    * - R21
      - stability_l had 5.4 deg of room for the extracted VG.
      - medium
@@ -198,7 +200,7 @@ unless another command is named.
        loop_amp drawn and extracted first, its VG capacitance compared.
      - row stability_l at slow_cold, extracted; block_loop_amp ``cvg_l_ff``
      - loop_amp's own VG capacitance 125 fF schematic, 184 fF extracted;
-       stability_l 49.5 deg at slow_cold
+       stability_l 49.2 deg at slow_cold
    * - R22
      - The model cannot reach 5 mV with one n and a block run at a fixed
        source voltage.

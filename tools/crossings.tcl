@@ -3,7 +3,7 @@
 set config signoff/crossings/crossings.toml
 set report doc/crossings.md
 set row_benches {function dc_sweep bandwidth overshoot stability noise supply startup}
-set block_benches {block_bias_ref block_loop_amp block_feedback block_follower}
+set block_benches {block_bias_ref block_loop_amp block_feedback block_follower block_pd_sink}
 
 # corner name, extra arguments, what it crosses
 set crossings {

@@ -31,8 +31,9 @@ A subthreshold feedback nFET holds the photodiode node. Its gate is driven by an
 | loop_amp | five nfet_01v8 input units (four 10 um fingers each) and ten pfet_01v8 load units on VBP; on range H four input units are switched in at their sources and eight load units at their drains | drawn, extracted |
 | feedback | Mfb_L and ten-unit Mfb_H selected by transmission gates in their gate paths; 0.69 pF MIM lead capacitor from its own plate node to PD, joined to Mfb_H's gate on range H and held near VG by a picosiemens hold on range L | drawn, extracted |
 | follower | nfet_01v8_lvt source follower in an isolated p-well with its body on OUT, five-unit nfet_01v8 sink on VBN | schematic |
+| pd_sink | 140 to 280 nA nfet_01v8 sink on PD, mirrored from VBN and switched at its gate by a latch that sets while VG is near ground and releases once VG is back near its operating level | schematic |
 
-The lead capacitor holds the phase margin at the top of range H, where the amplifier's gain of about 30 is twice what the loop can take without it. Range L does not see it, so its bandwidth at 10 nA stays above 60 kHz. A range change moves the capacitor's plate by tens of mV rather than by VG, and the load units are switched at their drains so that none of their stored charge reaches VG. After a change of range at 10 nA OUT is back within 1 mV in at most 24 us.
+The lead capacitor holds the phase margin at the top of range H, where the amplifier's gain of about 30 is twice what the loop can take without it. Range L does not see it, so its bandwidth at 10 nA stays above 60 kHz. A range change moves the capacitor's plate by tens of mV rather than by VG, and the load units are switched at their drains so that none of their stored charge reaches VG. After a change of range at 10 nA OUT is back within 1 mV in at most 30 us. After power-up the charge that the feedback transistor leaves on PD is removed by the sink in pd_sink, and OUT is within 1 mV of its final value at most 92 us after the start of a 20 us supply ramp, at 1 nA on range L and 10 nA on range H (`make powerup`).
 
 ## Results
 
@@ -40,14 +41,14 @@ Every figure below was made by the run `signoff run signoff/scarlet_cone.toml` o
 
 | Row | Condition | Limit | tt | Worst of five corners |
 |---|---|---|---|---|
-| function_tt, function | OUT change per decade, both ranges, from power-up | 55 to 115 mV | 77.8 to 82.2 mV | 70.9 mV (slow_cold), 93.1 mV (slow_hot) |
+| function_tt, function | OUT change per decade, both ranges, from power-up | 55 to 115 mV | 77.9 to 82.2 mV | 71.0 mV (slow_cold), 93.1 mV (slow_hot) |
 | slope_l / slope_h | best fit against ln(I) | 55 to 115 mV/decade | 79.8 / 79.9 | 72.8 (slow_cold), 90.5 (slow_hot) |
-| conformity_l / conformity_h | largest distance from the fit | at most 8 mV | 1.68 / 1.65 mV | 2.01 mV (fast_hot, range L) |
-| slope and conformity, 30 mismatch samples | tt, both ranges | as above | 79.76 to 79.87 mV/decade, at most 1.68 mV | |
+| conformity_l / conformity_h | largest distance from the fit | at most 8 mV | 1.68 / 1.64 mV | 2.02 mV (fast_hot, range L) |
+| slope and conformity, 30 mismatch samples | tt, both ranges | as above | 79.75 to 79.87 mV/decade, at most 1.68 mV | |
 | bandwidth | 10 nA, range L, .ac | at least 20 kHz | 117 kHz | 74.9 kHz (fast_hot) |
-| overshoot_l_bottom / l_top | 1 to 1.1 nA / 90.9 to 100 nA, range L | at most 30% | 0% / 12.4% | 20.3% (slow_cold, l_top) |
+| overshoot_l_bottom / l_top | 1 to 1.1 nA / 90.9 to 100 nA, range L | at most 30% | 0% / 12.6% | 20.5% (slow_cold, l_top) |
 | overshoot_h_bottom / h_top | 10 to 11 nA / 909 nA to 1 uA, range H | at most 30% | 0.6% / 9.8% | 13.0% (slow_cold, h_top) |
-| stability_l / stability_h | 100 nA range L / 1 uA range H | at least 45 deg | 58.7 / 59.6 deg | 49.5 deg (slow_cold, l) |
+| stability_l / stability_h | 100 nA range L / 1 uA range H | at least 45 deg | 58.4 / 59.5 deg | 49.2 deg (slow_cold, l) |
 | noise | 10 Hz to 10 kHz, 10 nA, range L | at most 0.15% | 0.126% | 0.132% (slow_cold) |
 | supply_current | range H, 1 uA | at most 34 uA | 19.1 uA | tt only |
 | startup | 20 us supply ramp | at most 50 us | 17.0 us | 19.3 us (slow_cold) |
@@ -55,7 +56,7 @@ Every figure below was made by the run `signoff run signoff/scarlet_cone.toml` o
 | noise_stretch | as noise | at most 0.08% | 0.126%, not met | 0.132% (slow_cold) |
 | model_agreement | Verilog-A model against transistors | at most 5 mV | not built | |
 
-The two stretch rows gate nothing. The noise stretch is out of reach because the feedback transistor alone gives 0.097% in the kit's noise model. The function bench also changes RANGE both ways at 10 nA and at 100 nA. At the five corners OUT settles within 1 mV in 1.1 to 24.2 us after a change at 10 nA and in 1.7 to 3.1 us at 100 nA, and PD leaves its hold point by at most 13.5 mV.
+The two stretch rows gate nothing. The noise stretch is out of reach because the feedback transistor alone gives 0.097% in the kit's noise model. The function bench also changes RANGE both ways at 10 nA and at 100 nA. At the five corners OUT settles within 1 mV in 4.0 to 29.2 us after a change at 10 nA and in 1.7 to 3.1 us at 100 nA, and PD leaves its hold point by at most 13.1 mV.
 
 The drawn blocks have configurations of their own, each with one row that the whole circuit rests on, run on the extracted layout at the same five corners (`signoff run signoff/loop_amp.toml` and `signoff run signoff/feedback.toml`).
 
