@@ -128,27 +128,27 @@ test worst-not-a-number {a value that is no number fails} -body {
 
 # TABLES AND LOGS
 test table-good {a whole table is read} -body {
-    llength [modelfit::read_table [file join $cases model_table.txt] 3]
+    llength [table::read [file join $cases model_table.txt] 3]
 } -result 3
 
 test table-missing {a missing table fails} -body {
-    modelfit::read_table [file join $cases no_such_table.txt] 3
+    table::read [file join $cases no_such_table.txt] 3
 } -returnCodes error -match glob -result {no table*}
 
 test table-truncated {a table cut inside a line fails} -body {
-    modelfit::read_table [file join $cases model_table_truncated.txt] 3
+    table::read [file join $cases model_table_truncated.txt] 3
 } -returnCodes error -match glob -result {*ends inside a line*}
 
 test table-narrow {a row with a number missing fails and names its line} -body {
-    modelfit::read_table [file join $cases model_table_narrow.txt] 3
+    table::read [file join $cases model_table_narrow.txt] 3
 } -returnCodes error -match glob -result {*line 2: expected 3 numbers, read 2}
 
 test table-garbled {a garbled number fails and names its line} -body {
-    modelfit::read_table [file join $cases model_table_garbled.txt] 3
+    table::read [file join $cases model_table_garbled.txt] 3
 } -returnCodes error -match glob -result {*line 2:*is not a number}
 
 test table-short {a table with too few rows fails} -body {
-    modelfit::read_table [file join $cases model_table.txt] 3 41
+    table::read [file join $cases model_table.txt] 3 41
 } -returnCodes error -match glob -result {*holds 3 rows, expected at least 41}
 
 test figures-read {a printed figure is read} -body {

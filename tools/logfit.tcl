@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [file normalize [info script]]] table.tcl]
+
 namespace eval logfit {}
 
 proc logfit::fail {message} {
@@ -12,36 +14,13 @@ proc logfit::read_sweep {path expected} {
     if {![file exists $path]} {
         error "no sweep file $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    if {$text ne "" && [string index $text end] ne "\n"} {
-        error "$path ends inside a line (truncated)"
-    }
-
-    set points {}
+    set points [table::read $path 2]
     set number 0
-    foreach line [split $text "\n"] {
+    foreach point $points {
         incr number
-        set line [string trim $line]
-        if {$line eq ""} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2} {
-            error "$path line $number: expected two numbers, read '$line'"
+        if {[lindex $point 0] <= 0} {
+            error "$path point $number: current [lindex $point 0] is not positive"
         }
-        lassign $fields current voltage
-        if {![string is double -strict $current] || ![string is double -strict $voltage]} {
-            error "$path line $number: not a number in '$line'"
-        }
-        if {$current <= 0} {
-            error "$path line $number: current $current is not positive"
-        }
-        lappend points [list $current $voltage]
-    }
-
-    if {[llength $points] < 3} {
-        error "$path holds [llength $points] points, too few to fit"
     }
     if {$expected ne "" && [llength $points] != $expected} {
         error "$path holds [llength $points] points, expected $expected (truncated or mixed)"

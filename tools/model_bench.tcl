@@ -95,11 +95,11 @@ proc bench::run {} {
     set log [ngspice amplifier_follower_dc.sp]
     check_reference $log
     foreach range {l h} {
-        set rows [modelfit::read_table [file join $dir amplifier_$range.txt] 2 20]
+        set rows [table::read [file join $dir amplifier_$range.txt] 2 20]
         set trip_pd($range) [modelfit::column $rows 0]
         set trip_vg($range) [modelfit::column $rows 1]
     }
-    set follower [modelfit::read_table [file join $dir follower.txt] 3 20]
+    set follower [table::read [file join $dir follower.txt] 3 20]
 
     # FEEDBACK, SOURCE HELD AROUND THE AMPLIFIER'S TRIP VOLTAGE
     set inputs ""
@@ -111,7 +111,7 @@ proc bench::run {} {
     }
     write inputs.spice $inputs
     ngspice feedback_dc.sp
-    set rows [modelfit::read_table [file join $dir feedback.txt] 5 100]
+    set rows [table::read [file join $dir feedback.txt] 5 100]
 
     # LAWS AND OPERATING WINDOWS
     # Photocurrent plus the bench photodiode's dark current at this temperature
@@ -226,8 +226,8 @@ proc bench::run {} {
     # BOTH RANGES, TRANSISTORS AGAINST THE MODEL
     ngspice sweep_transistors.sp
     ngspice sweep_model.sp
-    set circuit [modelfit::read_table [file join $dir transistors.txt] 7 41]
-    set model [modelfit::read_table [file join $dir model.txt] 5 41]
+    set circuit [table::read [file join $dir transistors.txt] 7 41]
+    set model [table::read [file join $dir model.txt] 5 41]
     lassign [modelfit::worst_difference [modelfit::column $circuit 1] [modelfit::column $model 1]] error_l at_l
     lassign [modelfit::worst_difference [modelfit::column $circuit 4] [modelfit::column $model 3]] error_h at_h
 

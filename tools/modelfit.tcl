@@ -1,47 +1,8 @@
+source [file join [file dirname [file normalize [info script]]] table.tcl]
+
 namespace eval modelfit {}
 
-# Tcl takes nan and inf as doubles; no figure may be either
-proc modelfit::is_number {text} {
-    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}]
-}
-
 # TABLES
-# Rows of numbers as ngspice's wrdata writes them. A missing or empty file, a
-# file cut inside a line, a row of the wrong width or a field that is no number
-# is an error, so that a failed run never passes as a short table.
-proc modelfit::read_table {path columns {minimum 3}} {
-    if {![file exists $path]} {
-        error "no table $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {$text ne "" && [string index $text end] ne "\n"} {
-        error "$path ends inside a line (truncated)"
-    }
-
-    set rows {}
-    set number 0
-    foreach line [split $text "\n"] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
-        if {[llength $fields] != $columns} {
-            error "$path line $number: expected $columns numbers, read [llength $fields]"
-        }
-        foreach field $fields {
-            if {![is_number $field]} {
-                error "$path line $number: '$field' is not a number"
-            }
-        }
-        lappend rows $fields
-    }
-    if {[llength $rows] < $minimum} {
-        error "$path holds [llength $rows] rows, expected at least $minimum"
-    }
-    return $rows
-}
-
 proc modelfit::column {rows index} {
     set values {}
     foreach row $rows {
@@ -61,7 +22,7 @@ proc modelfit::read_figures {path names} {
     set figures {}
     foreach name $names {
         if {![regexp -line "^$name = (\\S+)\\s*\$" $text -> value]
-                || ![is_number $value]} {
+                || ![table::is_number $value]} {
             error "$path gives no number for $name"
         }
         dict set figures $name $value
@@ -322,7 +283,7 @@ proc modelfit::worst_difference {first second} {
     set where -1
     set index 0
     foreach a $first b $second {
-        if {![is_number $a] || ![is_number $b]} {
+        if {![table::is_number $a] || ![table::is_number $b]} {
             error "value $index is not a number: '$a' against '$b'"
         }
         set difference [expr {abs($a - $b)}]
