@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := loop_amp feedback
 
-.PHONY: test main signoff char blocks powerup rangeheld cases layout pictures crossings model
+.PHONY: test main signoff char blocks powerup rangeheld cases layout pictures crossings model datasheet
 
 # tcltest suite of the measurement code
 test:
@@ -78,3 +78,11 @@ pictures: layout
 	@for cell in $(LAYOUT_CELLS); do \
 		$(PYTHON_EXE) tools/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
 	done
+
+# datasheet plots in doc/, rebuilt from fresh runs every time, and the layout pictures
+datasheet: pictures
+	@command -v gnuplot >/dev/null || { \
+		export DEBIAN_FRONTEND=noninteractive; \
+		apt-get update -qq && apt-get install -y --no-install-recommends gnuplot-nox; \
+	}
+	tclsh tools/datasheet.tcl

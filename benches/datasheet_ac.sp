@@ -1,0 +1,32 @@
+scarlet_cone response to photocurrent modulation, for the datasheet
+.param range_h=0 iph=1e-8 vdd=1.8
+.include cells/scarlet_cone.spice
+.include benches/frontend.spice
+
+* SUPPLY AND RANGE
+vsupply vdd_in 0 {vdd}
+rsupply vdd_in vdd 1
+vrange range_in 0 {range_h * vdd}
+rrange range_in range 1k
+
+* PHOTOCURRENT, fully modulated in the small-signal sense
+iphoto pd 0 dc {iph} ac {iph}
+
+.control
+op
+let iref_ua = abs(@m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8[id]) * 1e6
+echo "iref_ua = $&iref_ua"
+
+ac dec 40 10 100meg
+let gain_db = vdb(out)
+let phase_deg = 180 / pi * cph(v(out))
+meas ac gain_lf find gain_db at=10
+let target = gain_lf - 3
+meas ac f3db when gain_db=target fall=1
+let bw_khz = f3db / 1000
+echo "bw_khz = $&bw_khz"
+
+set wr_singlescale
+wrdata response.txt gain_db phase_deg
+.endc
+.end
