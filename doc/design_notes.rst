@@ -337,8 +337,6 @@ bandwidth         74.88 kHz (fh)    74.92 kHz (fh)
 Here sc is slow_cold and fh is fast_hot. The supply current rises by the sense
 current of about 20 nA, and stability_l loses 0.27 deg to the extra load on VG.
 Every row is still met, and the planted start-up fault still fails its row.
-``make crossings`` was not rerun with pd_sink, so doc/crossings.md still shows
-the previous revision.
 
 Well diode leakage in ngspice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -437,4 +435,5 @@ low resistors and capacitors and ff 1.98 V 70 C with high ones, with loop_amp
 and feedback extracted. Every binding row is met at all six (doc/crossings.md).
 The noise stretch is missed there as everywhere (0.119 to 0.132%). The loop
 amplifier's gain stays within 23.7 to 32.0 and feedback's gate law within 1.84
-mV of its fit. The run took about 17 minutes.
+mV of its fit. pd_sink leaks at most 1.47 pA when off (ff at 1.62 V and 70 C).
+The run of this revision, with pd_sink, took about 12 minutes.
