@@ -80,10 +80,13 @@ pictures: layout
 		$(PYTHON_EXE) tools/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
 	done
 
-# datasheet plots in doc/, rebuilt from fresh runs every time, and the layout pictures
+# datasheet plots in doc/, rebuilt from fresh runs every time, the layout pictures,
+# and the datasheet's results and model tables from a whole sign-off run
 datasheet: pictures
 	@command -v gnuplot >/dev/null || { \
 		export DEBIAN_FRONTEND=noninteractive; \
 		apt-get update -qq && apt-get install -y --no-install-recommends gnuplot-nox; \
 	}
 	tclsh tools/datasheet.tcl
+	signoff run $(CONFIG)
+	tclsh tools/spec_table.tcl

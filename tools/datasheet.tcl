@@ -91,7 +91,7 @@ proc datasheet::ngspice {deck folder} {
 }
 
 proc datasheet::read_exact {path columns rows} {
-    set table [modelfit::read_table $path $columns $rows]
+    set table [table::read $path $columns $rows]
     if {[llength $table] != $rows} {
         error "$path holds [llength $table] rows, expected $rows"
     }
@@ -146,7 +146,7 @@ proc datasheet::read_raw {path} {
         incr index
         foreach name $names {
             set value [lindex $fields $index]
-            if {![modelfit::is_number $value]} {
+            if {![table::is_number $value]} {
                 error "$path: '$value' of $name is not a number"
             }
             dict lappend vectors $name $value
@@ -333,7 +333,7 @@ proc datasheet::model {} {
         error "[file join $folder model_parameters.spice] holds no scmodel card"
     }
     foreach parameter {is_l vt0_l n_l gm_l cgp_l is_h vt0_h n_h gm_h cgp_h vg_ref a_sf v_sf r_sf c_pd} {
-        if {![regexp -line "^\\+ $parameter=(\\S+)\\s*\$" $card -> value] || ![modelfit::is_number $value]} {
+        if {![regexp -line "^\\+ $parameter=(\\S+)\\s*\$" $card -> value] || ![table::is_number $value]} {
             error "[file join $folder model_parameters.spice] gives no number for $parameter"
         }
     }
@@ -459,7 +459,7 @@ proc datasheet::step {model_command} {
     variable work
     set folder [file join $work model]
     ngspice benches/datasheet_model_step.sp $folder
-    set rows [modelfit::read_table [file join $folder step.txt] 5 1000]
+    set rows [table::read [file join $folder step.txt] 5 1000]
     set times [modelfit::column $rows 0]
     set edge 200e-6
     if {abs([lindex $times end] / (3 * $edge) - 1) > 1e-6} {
@@ -482,7 +482,7 @@ proc datasheet::step {model_command} {
         keep $run {step.txt run.log} $kept
         check_reference [file join $kept run.log]
         set edge_extracted [expr {1e-6 * [dict get [modelfit::read_figures [file join $kept run.log] edge_us] edge_us]}]
-        set table [modelfit::read_table [file join $kept step.txt] 2 1000]
+        set table [table::read [file join $kept step.txt] 2 1000]
         set end [lindex $table end 0]
         if {abs($end / (3 * $edge_extracted) - 1) > 1e-6} {
             error "[file join $kept step.txt] ends at $end s, expected [expr {3 * $edge_extracted}] s"
