@@ -91,9 +91,10 @@ test noise-blocks {instance paths to groups, a new block by its own name} -body 
         onoise.m.xdut.xcore.xfb.x0.msky130_fd_pr__nfet_01v8
         onoise_r.xdut.xcore.xbias.xr1.rbody
         onoise.m.xdut.xcore.xsink.x0.msky130_fd_pr__nfet_01v8
+        onoise.m.xdut.xcore.xspare.x0.msky130_fd_pr__nfet_01v8
         onoise_rrange
     } {datasheet::block $device}
-} -result {feedback bias_ref xsink testbench}
+} -result {feedback bias_ref pd_sink xspare testbench}
 
 test noise-groups {group powers add up to the total} -setup {
     set path [makeFile [raw_text $names $points] spectra.raw]

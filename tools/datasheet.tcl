@@ -553,7 +553,7 @@ proc datasheet::devices {vectors prefix total} {
 }
 
 proc datasheet::block {device} {
-    set names {xfb feedback xamp loop_amp xbias bias_ref xfol follower}
+    set names {xfb feedback xamp loop_amp xbias bias_ref xfol follower xsink pd_sink}
     if {![regexp {(?:^|\.)xdut\.(.+)$} $device -> path]} {
         return testbench
     }

@@ -47,14 +47,14 @@ Every figure below was made by the run `signoff run signoff/scarlet_cone.toml` o
 | slope and conformity, 30 mismatch samples | tt, both ranges | as above | 79.75 to 79.87 mV/decade, at most 1.68 mV | |
 | bandwidth | 10 nA, range L, .ac | at least 20 kHz | 117 kHz | 74.9 kHz (fast_hot) |
 | overshoot_l_bottom / l_top | 1 to 1.1 nA / 90.9 to 100 nA, range L | at most 30% | 0% / 12.6% | 20.5% (slow_cold, l_top) |
-| overshoot_h_bottom / h_top | 10 to 11 nA / 909 nA to 1 uA, range H | at most 30% | 0.6% / 9.8% | 13.0% (slow_cold, h_top) |
+| overshoot_h_bottom / h_top | 10 to 11 nA / 909 nA to 1 uA, range H | at most 30% | 0.6% / 9.9% | 13.0% (slow_cold, h_top) |
 | stability_l / stability_h | 100 nA range L / 1 uA range H | at least 45 deg | 58.4 / 59.5 deg | 49.2 deg (slow_cold, l) |
 | noise | 10 Hz to 10 kHz, 10 nA, range L | at most 0.15% | 0.126% | 0.132% (slow_cold) |
 | supply_current | range H, 1 uA | at most 34 uA | 19.1 uA | tt only |
 | startup | 20 us supply ramp | at most 50 us | 17.0 us | 19.3 us (slow_cold) |
 | bandwidth_stretch | as bandwidth | at least 60 kHz | 117 kHz | 74.9 kHz (fast_hot), met |
 | noise_stretch | as noise | at most 0.08% | 0.126%, not met | 0.132% (slow_cold) |
-| model_agreement | Verilog-A model against transistors | at most 5 mV | not built | |
+| model_agreement | Verilog-A model against transistors, both range sweeps | at most 5 mV | 0.25 mV | 0.37 mV (slow_hot) |
 
 The two stretch rows gate nothing. The noise stretch is out of reach because the feedback transistor alone gives 0.097% in the kit's noise model. The function bench also changes RANGE both ways at 10 nA and at 100 nA. At the five corners OUT settles within 1 mV in 4.0 to 29.2 us after a change at 10 nA and in 1.7 to 3.1 us at 100 nA, and PD leaves its hold point by at most 13.1 mV.
 
@@ -73,9 +73,15 @@ Both pass DRC (the kit's KLayout deck and Magic's full rules) and LVS. Items tha
 
 The pictures are written by tools/layout_png.py (`make pictures`) from the GDS that `make layout` builds.
 
+## Model and datasheet
+
+models/scarlet_cone.va is a Verilog-A model of the whole IP for OpenVAF, continuous-time only. It carries the feedback transistor's EKV law on each range with its own body coefficient, the loop amplifier's trip voltage as a cubic in VG with its transconductance and output capacitance, the capacitance from VG to PD (C_c on range H), and the follower's gain, offset and output resistance. Its parameters are never typed in. The model bench (tools/model_bench.tcl, bench `model`) runs loop_amp, feedback and follower at the corner it is given, fits every parameter from those runs, and compares the model with the whole circuit's transistors over both range sweeps. Its largest difference is the row model_agreement. The planted fault that ties feedback's RANGE to VSS in the top level moves range H by 84 to 102 mV and fails that row.
+
+doc/datasheet.md gives every row at the five corners, the model's parameters at each corner, and plots of OUT against light, the frequency and step responses, and the noise spectrum. `make datasheet` remakes its plots and tables from fresh runs that each plot names.
+
 ## Sign-off
 
-The project needs the `signoff` command. Only a last line of SIGNOFF PASS is signed off. signoff/scarlet_cone.toml judges every row of the specification at the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), the mismatch rows and the start-up fault, with loop_amp and feedback taken from their layouts. It ends with SIGNOFF OPEN in this revision, because the Verilog-A model and its row are not built yet. signoff/loop_amp.toml and signoff/feedback.toml, of kind analog, run DRC, LVS, extraction and their own row on one drawn block each, at the same corners from signoff/include/corners.toml, and end with SIGNOFF PASS. loop_amp's configuration also plants the layout fault. The other tools are ngspice 45 with the sky130A models under $PDK_ROOT, Magic 8.3 and Netgen for the layouts, KLayout's Python module for the layout pictures, and Tcl 8.6 with tcltest.
+The project needs the `signoff` command. Only a last line of SIGNOFF PASS is signed off. signoff/scarlet_cone.toml judges every row of the specification at the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), the mismatch rows, the model's agreement and the two circuit faults, with loop_amp and feedback taken from their layouts. CI runs it under the release bars (`signoff run --release signoff/scarlet_cone.toml`), where nothing may stand open, and it ends with SIGNOFF PASS. signoff/loop_amp.toml and signoff/feedback.toml, of kind analog, run DRC, LVS, extraction and their own row on one drawn block each, at the same corners from signoff/include/corners.toml, and end with SIGNOFF PASS. loop_amp's configuration also plants the layout fault. The other tools are ngspice 45 with the sky130A models under $PDK_ROOT, OpenVAF for the Verilog-A model, Magic 8.3 and Netgen for the layouts, KLayout's Python module for the layout pictures, gnuplot (Debian's gnuplot-nox, installed by `make datasheet`) for the datasheet's plots, and Tcl 8.6 with tcltest.
 
 Set-up commands:
 
@@ -83,9 +89,10 @@ Set-up commands:
 make layout   # both drawn blocks, from layout/*.tcl into build/layout/
 make main     # every row bench on the whole IP at tt, printing its figures
 make test     # tcltest suite of the measurement code
+make model    # the Verilog-A model, compiled by OpenVAF into build/model/
 ```
 
-`make signoff` runs the sign-off of the whole IP. `.ci/run` builds the layouts, runs the tests and then every configuration in signoff/; a whole run on a clean clone took 66 s of wall time on 8 cores. `make char`, `make blocks` and `make powerup` run the single-device, block and power-up benches at every corner. `make crossings` runs every row and block bench at the supply crossings (ff at 1.62 V and ss at 1.98 V, at 0 C and 70 C) and with the passives against the transistors, and writes doc/crossings.md. `make rangeheld` changes range after the lead capacitor's plate has rested for half a second on range L.
+`make signoff` runs the sign-off of the whole IP. `.ci/run` builds the layouts, runs the tests and then every configuration in signoff/; a whole run on a clean clone took 66 s of wall time on 8 cores. `make char`, `make blocks` and `make powerup` run the single-device, block and power-up benches at every corner. `make datasheet` remakes the datasheet's plots and tables. `make crossings` runs every row and block bench at the supply crossings (ff at 1.62 V and ss at 1.98 V, at 0 C and 70 C) and with the passives against the transistors, and writes doc/crossings.md. `make rangeheld` changes range after the lead capacitor's plate has rested for half a second on range L.
 
 ## Repository
 
@@ -93,10 +100,14 @@ make test     # tcltest suite of the measurement code
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the top level scarlet_cone.spice that only wires them |
 | layout/ | Magic Tcl scripts that draw loop_amp and feedback from the kit's device generators |
-| benches/ | plain ngspice decks, one a row bench, plus device, block, power-up and range-change benches |
+| benches/ | plain ngspice decks, one a row bench, plus device, block, power-up, range-change and datasheet benches; benches/model/ holds the model bench's decks |
+| models/ | the Verilog-A model of the whole IP |
 | tools/logfit.tcl | least-squares fit of OUT against ln(I), run after dc_sweep and block_feedback |
+| tools/model_bench.tcl, modelfit.tcl | the model bench and its fitting code |
+| tools/datasheet.tcl, plots/, spec_table.tcl | the datasheet's plots (gnuplot) and tables |
+| tools/table.tcl | reader of ngspice's data files, shared by the tools |
 | tools/crossings.tcl | runs the crossings outside CI and writes doc/crossings.md |
 | tools/layout_png.py | layout pictures for the documents, with KLayout's Python module |
 | tests/ | tcltest suite (tests/all.tcl), synthetic sweeps in tests/cases/ (generated by tests/cases/make_cases.tcl), planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits, the drawn blocks' corners, the crossings configuration and the pending list |
-| doc/ | design notes, design review, crossings results and layout pictures |
+| doc/ | datasheet and its plots, design notes, design review, crossings results and layout pictures |

@@ -46,12 +46,17 @@ The five corners of every figure below are tt (1.80 V, 27 C), slow_cold (ss, 1.6
 | loop_amp | five nfet_01v8 input units and ten pfet_01v8 load units; one input and two loads on range L, all on range H |
 | feedback | Mfb_L and the ten-unit Mfb_H, transmission gates in their gate paths, the 0.69 pF lead capacitor C_c on its own plate node |
 | follower | nfet_01v8_lvt follower with its body on OUT, 5 uA sink |
+| pd_sink | latched 140 to 280 nA sink on PD, on only after power-up while VG is near ground |
 
 ## Operation
 
-OUT follows ln(I) with a slope of 73 to 91 mV per decade over the corners and a conformity error of about 2 mV on each range. The slope is proportional to absolute temperature, as the subthreshold law makes it, so a reading is taken as a ratio of two currents (a change in absorption) rather than as an absolute current. The two ranges overlap between 10 nA and 100 nA. Their outputs differ by a few mV at the same current, so a range change should be followed by a fresh baseline.
+OUT follows ln(I) with a slope of 73 to 91 mV per decade over the corners and a conformity error of at most 2.02 mV on each range. The slope is proportional to absolute temperature, as the subthreshold law makes it, so a reading is meant to be taken as a ratio of two currents (a change in absorption) rather than as an absolute current. The two ranges overlap between 10 nA and 100 nA, and at the same current their outputs differ by about one decade's step, so a range change should be followed by a fresh baseline.
 
-After a change of RANGE OUT settles within 1 mV in at most 24 us at 10 nA and 3.1 us at 100 nA, and PD leaves its hold point by at most 13.5 mV (function bench, five corners). The bandwidth at 10 nA on range L is at least 75 kHz, and the input pole moves with the current, so the bandwidth scales with the light on each range.
+The input pole moves with the photocurrent, so the bandwidth scales with the light on each range. At 10 nA on range L it is 75 to 144 kHz over the corners.
+
+RANGE may be changed at any time. The lead capacitor's plate rests near VG while range L is in use, so a change moves it by tens of mV rather than by VG. After a change OUT settles within 1 mV in 4.0 to 29.2 us at 10 nA and in 1.7 to 3.1 us at 100 nA, and PD rises at most 13.1 mV above its hold point (function bench of the run below, five corners).
+
+At power-up the feedback transistor charges PD past its hold point before the amplifier is biased. The pd_sink cell then pulls a VBN-mirrored 140 to 280 nA from PD until VG is back near its operating level, so that the loop, and not the photocurrent, finishes the recovery. The sink is off in normal operation and leaks at most 1.47 pA at fast_hot. OUT is within 1 mV of its final value 38 to 92 us after the start of a 20 us supply ramp, at 1 nA on range L and 10 nA on range H, at every corner (`make powerup`, design notes). The reference itself is within 5% of its final current 14.9 to 19.3 us after the start of the ramp (row startup).
 
 ## Results
 
@@ -60,36 +65,80 @@ Every figure in this table comes from `signoff run signoff/scarlet_cone.toml` of
 <!-- GENERATED RESULTS: tools/spec_table.tcl writes the table below -->
 | Row | Limit | Unit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | at least 55, at most 115 | mV | 77.80 to 82.24 | tt only | tt only | tt only | tt only | met on the schematic |
-| function | at least 55, at most 115 | mV | 77.80 to 82.24 | 70.87 to 75.21 | 87.46 to 93.08 | 70.94 to 75.29 | 86.84 to 92.94 | met on the schematic |
-| conformity_l | at most 8 | mV | 1.68 | 1.65 | 1.93 | 1.66 | 2.01 | met on the schematic |
-| conformity_h | at most 8 | mV | 1.65 | 1.62 | 1.73 | 1.63 | 1.80 | met on the schematic |
-| slope_l | at least 55, at most 115 | mV/decade | 79.77 | 72.80 | 90.10 | 72.86 | 89.58 | met on the schematic |
-| slope_h | at least 55, at most 115 | mV/decade | 79.85 | 72.86 | 90.55 | 72.92 | 90.30 | met on the schematic |
+| function_tt | at least 55, at most 115 | mV | 77.91 to 82.24 | tt only | tt only | tt only | tt only | met on the schematic |
+| function | at least 55, at most 115 | mV | 77.91 to 82.24 | 70.97 to 75.21 | 87.69 to 93.07 | 71.01 to 75.28 | 86.89 to 92.93 | met on the schematic |
+| conformity_l | at most 8 | mV | 1.68 | 1.65 | 1.93 | 1.66 | 2.02 | met on the schematic |
+| conformity_h | at most 8 | mV | 1.64 | 1.62 | 1.73 | 1.63 | 1.80 | met on the schematic |
+| slope_l | at least 55, at most 115 | mV/decade | 79.77 | 72.79 | 90.08 | 72.85 | 89.57 | met on the schematic |
+| slope_h | at least 55, at most 115 | mV/decade | 79.85 | 72.86 | 90.54 | 72.92 | 90.30 | met on the schematic |
 | conformity_l_mismatch | at most 8 | mV | 1.68 | tt only | tt only | tt only | tt only | met on the schematic |
 | conformity_h_mismatch | at most 8 | mV | 1.65 | tt only | tt only | tt only | tt only | met on the schematic |
-| slope_l_mismatch | at least 55, at most 115 | mV/decade | 79.76 to 79.80 | tt only | tt only | tt only | tt only | met on the schematic |
+| slope_l_mismatch | at least 55, at most 115 | mV/decade | 79.75 to 79.79 | tt only | tt only | tt only | tt only | met on the schematic |
 | slope_h_mismatch | at least 55, at most 115 | mV/decade | 79.84 to 79.87 | tt only | tt only | tt only | tt only | met on the schematic |
-| bandwidth | at least 20 | kHz | 117.3 | 143.6 | 94.68 | 121.2 | 74.88 | met on the schematic |
-| bandwidth_stretch | at least 60 | kHz | 117.3 | 143.6 | 94.68 | 121.2 | 74.88 | met on the schematic (stretch) |
-| overshoot_l_bottom | at most 30 | % | 0 | 0 | 0 | 0 | 0.00863 | met on the schematic |
-| overshoot_l_top | at most 30 | % | 12.37 | 20.28 | 11.27 | 8.70 | 0.688 | met on the schematic |
-| overshoot_h_bottom | at most 30 | % | 0.607 | 0.508 | 1.18 | 0.361 | 1.00 | met on the schematic |
-| overshoot_h_top | at most 30 | % | 9.81 | 12.97 | 8.99 | 9.23 | 4.25 | met on the schematic |
-| stability_l | at least 45 | deg | 58.71 | 49.49 | 60.27 | 63.65 | 78.98 | met on the schematic |
-| stability_h | at least 45 | deg | 59.60 | 54.84 | 60.56 | 61.27 | 69.86 | met on the schematic |
+| bandwidth | at least 20 | kHz | 117.4 | 143.9 | 94.80 | 121.3 | 74.92 | met on the schematic |
+| bandwidth_stretch | at least 60 | kHz | 117.4 | 143.9 | 94.80 | 121.3 | 74.92 | met on the schematic (stretch) |
+| overshoot_l_bottom | at most 30 | % | 0 | 0 | 0.00286 | 0 | 0.00864 | met on the schematic |
+| overshoot_l_top | at most 30 | % | 12.64 | 20.54 | 11.53 | 8.97 | 0.766 | met on the schematic |
+| overshoot_h_bottom | at most 30 | % | 0.607 | 0.505 | 1.18 | 0.361 | 1.00 | met on the schematic |
+| overshoot_h_top | at most 30 | % | 9.87 | 13.02 | 9.05 | 9.29 | 4.29 | met on the schematic |
+| stability_l | at least 45 | deg | 58.39 | 49.22 | 59.96 | 63.30 | 78.68 | met on the schematic |
+| stability_h | at least 45 | deg | 59.52 | 54.75 | 60.47 | 61.18 | 69.77 | met on the schematic |
 | noise | at most 0.15 | % | 0.126 | 0.132 | 0.127 | 0.127 | 0.118 | met on the schematic |
 | noise_stretch | at most 0.08 | % | 0.126 | 0.132 | 0.127 | 0.127 | 0.118 | missed on the schematic (stretch) |
-| supply_current | at most 34 | uA | 19.07 | tt only | tt only | tt only | tt only | met on the schematic |
-| startup | at most 50 | us | 16.98 | 19.30 | 18.76 | 15.45 | 14.87 | met on the schematic |
-| model_agreement | at most 5 | mV | 0.254 | 0.279 | 0.369 | 0.2 | 0.268 | met on the schematic |
+| supply_current | at most 34 | uA | 19.10 | tt only | tt only | tt only | tt only | met on the schematic |
+| startup | at most 50 | us | 17.00 | 19.32 | 18.81 | 15.48 | 14.89 | met on the schematic |
+| model_agreement | at most 5 | mV | 0.254 | 0.28 | 0.369 | 0.201 | 0.269 | met on the schematic |
 <!-- END RESULTS -->
+
+The figures of the mismatch rows come from 30 fixed-seed samples at tt on each range: the slope stays within 79.75 to 79.87 mV per decade and the conformity error within 1.68 mV. Supply current is 19.1 uA at tt on range H at 1 uA, photocurrent included.
 
 ## Curves
 
+Each plot names, under its axes, the command that made it. `make datasheet` remakes every plot from fresh runs, and the figures quoted here come from its run of this revision.
+
+![OUT against photocurrent](out_vs_light.png)
+
+OUT against photocurrent on both ranges at tt, with loop_amp and feedback extracted and on the schematic, and the other four corners extracted as thin lines. The two views differ by less than 0.1 mV per decade in slope. At tt OUT spans 0.472 to 0.632 V on range L and 0.471 to 0.632 V on range H.
+
+![Frequency response](frequency_response.png)
+
+Small-signal response of OUT to photocurrent modulation at tt. The lines come from the Verilog-A model with its tt parameters, because sweeps at many currents are too long for CI. The points come from the extracted transistors at 10 nA on range L and at 1 uA on range H. The model's -3 dB frequencies are 10.7 kHz, 118 kHz and 1.34 MHz at 1, 10 and 100 nA on range L and 3.82 MHz at 1 uA on range H. Against the transistors it is 0.4% high at 10 nA on range L and 3.2% high at 1 uA on range H, where it also peaks 0.82 dB against 0.34 dB.
+
+![Step response](step_response.png)
+
+OUT after 10% photocurrent steps up and down at the ends of both ranges at tt, normalised to the settled step, from the model (solid) and the extracted transistors (dashed). Each step is about 3.2 to 3.6 mV. At the bottoms of the ranges OUT settles within 2% in 52 us (1 nA, range L) and 14 us (10 nA, range H) with no overshoot. At the tops the transistors overshoot 12.6% (100 nA, range L) and 9.8% (1 uA, range H). The model agrees on range L and reads 13.3% at the top of range H, so the transistors' figure is the one to use there.
+
+![Noise spectrum](noise_spectrum.png)
+
+Output noise density at 10 nA on range L at tt, extracted, with an ideal photocurrent source, so the photodiode's own shot noise is left out. Over 10 Hz to 10 kHz OUT carries 43.3 uV rms. The feedback transistor gives 60% of that power, loop_amp 26% (nearly all input-unit flicker), bias_ref 12% (the VBN diode's flicker) and the follower 2%. Above the loop bandwidth loop_amp and bias_ref take over. The noise row reads this as 0.126% rms contrast at tt.
+
 ## Layout
 
+loop_amp and feedback are drawn by Magic Tcl scripts from the kit's device generators and are simulated from their extracted layouts in every row. bias_ref, follower and pd_sink are not drawn yet and are simulated from their schematics with junction areas and estimated wire loads.
+
+| Block | Size | Checks |
+|---|---|---|
+| loop_amp | 87.8 x 22.9 um | DRC (KLayout deck and Magic's full rules), LVS, gain 23.9 to 31.8 at five corners extracted |
+| feedback | 78.6 x 18.9 um | DRC, LVS, range L gate law within 1.84 mV of its fit at five corners extracted |
+
+![loop_amp layout](loop_amp_layout.png)
+
+![feedback layout](feedback_layout.png)
+
 ## Model
+
+models/scarlet_cone.va (module scarlet_cone_model, the same ports as scarlet_cone) is compiled by OpenVAF and loaded into ngspice with an `osdi` line. It holds:
+
+- the feedback transistor's EKV law on each range, I = is*ln(1 + exp((VG - vt0 - m*V_PD)/(2*n*Ut)))^2, with its own body coefficient m beside the slope factor n,
+- the loop amplifier's trip voltage as a cubic in VG about vg_ref (tr0 to tr3), its transconductance gm and VG's capacitance cvg, so that its gain is 1/trip'(VG) and its output pole follows from gm and cvg,
+- the capacitance cgp from VG to PD, which holds C_c on range H and the input units' gate-drain capacitance on both ranges,
+- the follower as OUT = a_sf*(VG - v_sf) behind r_sf, and PD's own capacitance c_pd beside the photodiode's.
+
+The photodiode's capacitance and the input pole that it sets with the feedback transistor's source conductance come from the testbench's 10 pF and the EKV law. RANGE blends the two ranges' quantities through a smooth weight about VDD/2.
+
+Every parameter comes from block runs at the corner being judged (bench `model`, tools/model_bench.tcl). loop_amp is swept open loop from PD for its trip voltage, feedback is swept with its source held at that trip voltage and 20 and 40 mV either side, and the follower is swept from VG. Small-signal copies of each block, each with its own bias_ref, give the transconductances and capacitances at 10 nA (range L) and 100 nA (range H). The model then meets the transistors within 0.37 mV over both range sweeps at every corner (row model_agreement).
+
+Parameters at each corner, from the same run as the results table:
 
 <!-- GENERATED MODEL: tools/spec_table.tcl writes the table below -->
 | Parameter | Unit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
@@ -124,3 +173,7 @@ Every figure in this table comes from `signoff run signoff/scarlet_cone.toml` of
 <!-- END MODEL -->
 
 ## Not met
+
+- The noise stretch (0.08% rms contrast) is missed at every corner, with 0.118 to 0.132%. The feedback transistor alone gives 0.097% in the kit's noise model, so the stretch is out of reach with this device in this kit. The binding noise row (0.15%) is met at every corner.
+- The model's peaking and overshoot at the top of range H are higher than the transistors' (13.3% against 9.8% at tt). DC agreement, the row that the model is judged on, is met.
+- bias_ref, follower and pd_sink are not drawn. Their wiring is estimated in the top level.
