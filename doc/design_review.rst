@@ -120,7 +120,7 @@ unless another command is named.
      - medium
      - The sink of R20. The function bench now powers up at 1 nA.
      - ``make powerup``; function bench
-     - OUT within 1 mV 38 to 92 us after the start of the ramp at 1 nA on
+     - closed: OUT within 1 mV 38 to 92 us after the start of the ramp at 1 nA on
        range L and 10 nA on range H (``make powerup``), against 218 us to
        not settled in 900 us without the sink
    * - R13
@@ -194,7 +194,7 @@ unless another command is named.
        gate by a latch that sets while VG is below 0.31 to 0.45 V and
        releases near VG's 1 nA level on range L (design notes).
      - ``make powerup``; block_pd_sink
-     - recovery as in R12; leak when off 1.47 pA at fast_hot, below 2 pA
+     - closed: recovery as in R12; leak when off 1.47 pA at fast_hot, below 2 pA
    * - R21
      - stability_l had 5.4 deg of room for the extracted VG.
      - medium
