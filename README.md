@@ -37,7 +37,7 @@ The lead capacitor holds the phase margin at the top of range H, where the ampli
 
 ## Results
 
-Every figure below was made by the run `signoff run signoff/scarlet_cone.toml` of this revision, which is the run that CI makes. loop_amp and feedback are simulated from their extracted layouts (capacitance only), and bias_ref and follower from their schematics with junction areas and estimated wire loads. signoff labels such a mixed run "met on the schematic". The tt column is also what `make main` prints. Range L is RANGE low, range H is RANGE high.
+Every figure below was made by the run `signoff run signoff/scarlet_cone.toml` of this revision. CI makes the same run under the release bars (`--release`) and its values were identical. loop_amp and feedback are simulated from their extracted layouts (capacitance only), and bias_ref and follower from their schematics with junction areas and estimated wire loads. signoff labels such a mixed run "met on the schematic". The tt column is also what `make main` prints. Range L is RANGE low, range H is RANGE high.
 
 | Row | Condition | Limit | tt | Worst of five corners |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ The pictures are written by tools/layout_png.py (`make pictures`) from the GDS t
 
 ## Model and datasheet
 
-models/scarlet_cone.va is a Verilog-A model of the whole IP for OpenVAF, continuous-time only. It carries the feedback transistor's EKV law on each range with its own body coefficient, the loop amplifier's trip voltage as a cubic in VG with its transconductance and output capacitance, the capacitance from VG to PD (C_c on range H), and the follower's gain, offset and output resistance. Its parameters are never typed in. The model bench (tools/model_bench.tcl, bench `model`) runs loop_amp, feedback and follower at the corner it is given, fits every parameter from those runs, and compares the model with the whole circuit's transistors over both range sweeps. Its largest difference is the row model_agreement. The planted fault that ties feedback's RANGE to VSS in the top level moves range H by 84 to 102 mV and fails that row.
+models/scarlet_cone.va is a Verilog-A model of the whole IP for OpenVAF, continuous-time only. It carries the feedback transistor's EKV law on each range with its own body coefficient, the loop amplifier's trip voltage as a cubic in VG with its transconductance and output capacitance, the capacitance from VG to PD (C_c on range H), and the follower's gain, offset and output resistance. Its parameters are never typed in. The model bench (tools/model_bench.tcl, bench `model`) runs loop_amp, feedback and follower at the corner it is given, fits every parameter from those runs, and compares the model with the whole circuit's transistors over both range sweeps. Its largest difference is the row model_agreement. The planted fault that ties feedback's RANGE to VSS in the top level moves range H by 84 to 102 mV and fails that row (faults check of the CI run).
 
 doc/datasheet.md gives every row at the five corners, the model's parameters at each corner, and plots of OUT against light, the frequency and step responses, and the noise spectrum. `make datasheet` remakes its plots and tables from fresh runs that each plot names.
 
@@ -92,7 +92,7 @@ make test     # tcltest suite of the measurement code
 make model    # the Verilog-A model, compiled by OpenVAF into build/model/
 ```
 
-`make signoff` runs the sign-off of the whole IP. `.ci/run` builds the layouts, runs the tests and then every configuration in signoff/; a whole run on a clean clone took 66 s of wall time on 8 cores. `make char`, `make blocks` and `make powerup` run the single-device, block and power-up benches at every corner. `make datasheet` remakes the datasheet's plots and tables. `make crossings` runs every row and block bench at the supply crossings (ff at 1.62 V and ss at 1.98 V, at 0 C and 70 C) and with the passives against the transistors, and writes doc/crossings.md. `make rangeheld` changes range after the lead capacitor's plate has rested for half a second on range L.
+`make signoff` runs the sign-off of the whole IP. `.ci/run` builds the layouts, runs the tests and then every configuration in signoff/; a whole run on a clean clone with an empty HOME took 128 s of wall time on 8 cores. `make char`, `make blocks` and `make powerup` run the single-device, block and power-up benches at every corner. `make datasheet` remakes the datasheet's plots and tables. `make crossings` runs every row and block bench at the supply crossings (ff at 1.62 V and ss at 1.98 V, at 0 C and 70 C) and with the passives against the transistors, and writes doc/crossings.md. `make rangeheld` changes range after the lead capacitor's plate has rested for half a second on range L.
 
 ## Repository
 

@@ -60,7 +60,7 @@ At power-up the feedback transistor charges PD past its hold point before the am
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/scarlet_cone.toml` of this revision, the run that CI makes under the release bars. The transistor rows simulate loop_amp and feedback from their extracted layouts (capacitance only) and bias_ref and follower from their schematics with junction areas and estimated wire loads, which signoff labels "met on the schematic". model_agreement compares the Verilog-A model with the same transistors. Rows with a lower and an upper limit show the span of their values at each corner, the others the worst value. The mismatch rows use 30 fixed-seed samples at tt.
+Every figure in this table comes from the `signoff run signoff/scarlet_cone.toml` that `make datasheet` makes for this revision. CI makes the same run under the release bars, and its values were identical. The transistor rows simulate loop_amp and feedback from their extracted layouts (capacitance only) and bias_ref and follower from their schematics with junction areas and estimated wire loads, which signoff labels "met on the schematic". model_agreement compares the Verilog-A model with the same transistors. Rows with a lower and an upper limit show the span of their values at each corner, the others the worst value. The mismatch rows use 30 fixed-seed samples at tt.
 
 <!-- GENERATED RESULTS: tools/spec_table.tcl writes the table below -->
 | Row | Limit | Unit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Verdict |
