@@ -402,6 +402,16 @@ sweeps. Three of its first versions failed.
   (10 nA, H), with peaking within 0.5 dB. These comparisons were a one-off
   .ac deck in the tt run folder of ``signoff sim signoff/scarlet_cone.toml
   model --corner tt``.
+- At the top of range H the model still peaks more than the transistors
+  (0.82 against 0.34 dB at 1 uA, tt, from ``make datasheet``), and its 10%
+  step overshoots 13.3% against 9.8%. VG's capacitance on range H falls with
+  frequency, because the load units' drain capacitance sits behind their
+  drain switches: 724 fF at 100 kHz and 578 fF at 1 MHz. Taking every
+  capacitance at 1 MHz brought the peaking to 0.64 dB but raised the model's
+  bandwidth at 1 uA from 3.2% to 6% above the transistors', so the 100 kHz
+  figures were kept. One capacitor on VG cannot follow both, and the row that
+  judges the model (DC agreement) is not affected. The datasheet quotes the
+  transistors' overshoot at the top of range H.
 
 Runs outside CI
 ---------------

@@ -60,7 +60,7 @@ At power-up the feedback transistor charges PD past its hold point before the am
 
 ## Results
 
-Every figure in this table comes from the `signoff run signoff/scarlet_cone.toml` that `make datasheet` makes for this revision. CI makes the same run under the release bars, and its values were identical. The transistor rows simulate loop_amp and feedback from their extracted layouts (capacitance only) and bias_ref and follower from their schematics with junction areas and estimated wire loads, which signoff labels "met on the schematic". model_agreement compares the Verilog-A model with the same transistors. Rows with a lower and an upper limit show the span of their values at each corner, the others the worst value. The mismatch rows use 30 fixed-seed samples at tt.
+Every figure in this table comes from the `signoff run signoff/scarlet_cone.toml` that `make datasheet` makes for this revision. CI makes the same run under the release bars, and its values were identical. The transistor rows simulate loop_amp and feedback from their extracted layouts (capacitance only) and bias_ref, follower and pd_sink from their schematics with junction areas and estimated wire loads, which signoff labels "met on the schematic". model_agreement compares the Verilog-A model with the same transistors. Rows with a lower and an upper limit show the span of their values at each corner, the others the worst value. The mismatch rows use 30 fixed-seed samples at tt.
 
 <!-- GENERATED RESULTS: tools/spec_table.tcl writes the table below -->
 | Row | Limit | Unit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Verdict |
@@ -175,5 +175,5 @@ Parameters at each corner, from the same run as the results table:
 ## Not met
 
 - The noise stretch (0.08% rms contrast) is missed at every corner, with 0.118 to 0.132%. The feedback transistor alone gives 0.097% in the kit's noise model, so the stretch is out of reach with this device in this kit. The binding noise row (0.15%) is met at every corner.
-- The model's peaking and overshoot at the top of range H are higher than the transistors' (13.3% against 9.8% at tt). DC agreement, the row that the model is judged on, is met.
+- The model's peaking and overshoot at the top of range H are higher than the transistors' (13.3% against 9.8% at tt). VG's capacitance on range H falls with frequency, which the model's single capacitor cannot follow (design notes). DC agreement, the row that the model is judged on, is met.
 - bias_ref, follower and pd_sink are not drawn. Their wiring is estimated in the top level.
