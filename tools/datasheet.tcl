@@ -61,35 +61,6 @@ proc datasheet::keep {run names destination} {
     }
 }
 
-# half the lowest expected reference (0.81 uA at slow_cold) marks a dead bias
-proc datasheet::check_reference {log} {
-    set iref [dict get [modelfit::read_figures $log iref_ua] iref_ua]
-    if {$iref < 0.4} {
-        error "dead reference in $log: $iref uA"
-    }
-}
-
-proc datasheet::ngspice {deck folder} {
-    file copy -force $deck [file join $folder [file tail $deck]]
-    set log [file join $folder [file rootname [file tail $deck]].log]
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b [file tail $deck] >& [file tail $log]}]
-    cd $here
-    if {$failed} {
-        error "ngspice $deck failed, see $log"
-    }
-    # ngspice's exit code misses a failed measure or a missing vector
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*error|aborted|failed!|no such vector|timestep too small|singular matrix} $line]} {
-            error "ngspice $deck: $line (see $log)"
-        }
-    }
-}
-
 proc datasheet::read_exact {path columns rows} {
     set table [table::read $path $columns $rows]
     if {[llength $table] != $rows} {
@@ -324,7 +295,7 @@ proc datasheet::model {} {
     variable work
     set run [signoff_sim model tt extracted]
     set folder [file join $work model]
-    keep $run model_parameters.spice $folder
+    keep $run {model_parameters.spice scarlet_cone.osdi} $folder
 
     set channel [open [file join $folder model_parameters.spice] r]
     set card [read $channel]
@@ -338,11 +309,6 @@ proc datasheet::model {} {
         }
     }
 
-    set osdi [file join $folder scarlet_cone.osdi]
-    if {[catch {exec openvaf models/scarlet_cone.va -o $osdi >& [file join $folder openvaf.log]}]
-            || ![file exists $osdi]} {
-        error "openvaf failed, see [file join $folder openvaf.log]"
-    }
     return [dict get $run command]
 }
 
@@ -367,7 +333,7 @@ proc datasheet::normalise_response {path} {
 proc datasheet::frequency {model_command} {
     variable work
     set folder [file join $work model]
-    ngspice benches/datasheet_model_ac.sp $folder
+    modelfit::run_ngspice benches/datasheet_model_ac.sp $folder
 
     set cases {
         l 1e-9 0 "1 nA, range L"
@@ -390,7 +356,7 @@ proc datasheet::frequency {model_command} {
         set run [signoff_sim datasheet_ac tt extracted --at iph=$current --at range_h=$range_h]
         set kept [file join $work runs datasheet_ac_tt_$range]
         keep $run {response.txt run.log} $kept
-        check_reference [file join $kept run.log]
+        modelfit::check_reference [file join $kept run.log]
         set printed [dict get [modelfit::read_figures [file join $kept run.log] bw_khz] bw_khz]
         lassign [normalise_response [file join $kept response.txt]] normal f3db peaking
         if {abs($f3db / ($printed * 1e3) - 1) > 0.01} {
@@ -458,7 +424,7 @@ proc datasheet::normalise_steps {times out edge} {
 proc datasheet::step {model_command} {
     variable work
     set folder [file join $work model]
-    ngspice benches/datasheet_model_step.sp $folder
+    modelfit::run_ngspice benches/datasheet_model_step.sp $folder
     set rows [table::read [file join $folder step.txt] 5 1000]
     set times [modelfit::column $rows 0]
     set edge 200e-6
@@ -480,7 +446,7 @@ proc datasheet::step {model_command} {
         set run [signoff_sim datasheet_step tt extracted --at iph=$current --at range_h=$range_h]
         set kept [file join $work runs datasheet_step_tt_$index]
         keep $run {step.txt run.log} $kept
-        check_reference [file join $kept run.log]
+        modelfit::check_reference [file join $kept run.log]
         set edge_extracted [expr {1e-6 * [dict get [modelfit::read_figures [file join $kept run.log] edge_us] edge_us]}]
         set table [table::read [file join $kept step.txt] 2 1000]
         set end [lindex $table end 0]
@@ -623,7 +589,7 @@ proc datasheet::noise {} {
     set run [signoff_sim datasheet_noise tt extracted]
     set kept [file join $work runs datasheet_noise_tt]
     keep $run {noise_spectra.raw noise_totals.raw run.log} $kept
-    check_reference [file join $kept run.log]
+    modelfit::check_reference [file join $kept run.log]
 
     set spectra [read_raw [file join $kept noise_spectra.raw]]
     set frequencies [dict get $spectra frequency]

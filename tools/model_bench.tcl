@@ -15,36 +15,10 @@ proc bench::setting {name} {
     return $::env($name)
 }
 
-# Runs one deck of benches/model in the run folder. ngspice's exit code alone
-# misses a failed measure or a missing vector, so its log is read as well.
 proc bench::ngspice {deck} {
     variable root
     variable dir
-    file copy -force [file join $root benches model $deck] [file join $dir $deck]
-    set log [file join $dir [file rootname $deck].log]
-    cd $dir
-    set failed [catch {exec ngspice -b $deck >& $log}]
-    cd $root
-    if {$failed} {
-        error "ngspice $deck failed, see $log"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*error|aborted|failed!|no such vector|timestep too small} $line]} {
-            error "ngspice $deck: $line (see $log)"
-        }
-    }
-    return $log
-}
-
-proc bench::check_reference {log} {
-    set iref [dict get [modelfit::read_figures $log iref_ua] iref_ua]
-    # half the lowest expected reference (0.81 uA at slow_cold) marks a dead bias
-    if {$iref < 0.4} {
-        error "dead reference in $log: $iref uA"
-    }
+    return [modelfit::run_ngspice [file join $root benches model $deck] $dir]
 }
 
 # value of "name NODE NODE value" in a SPICE file, with its suffix
@@ -93,7 +67,7 @@ proc bench::run {} {
 
     # LOOP AMPLIFIER AND FOLLOWER AGAINST VG
     set log [ngspice amplifier_follower_dc.sp]
-    check_reference $log
+    modelfit::check_reference $log
     foreach range {l h} {
         set rows [table::read [file join $dir amplifier_$range.txt] 2 20]
         set trip_pd($range) [modelfit::column $rows 0]
@@ -182,7 +156,7 @@ proc bench::run {} {
     write inputs.spice $inputs
     set names {gm_l gm_h go_l go_h camp_l camp_h cpdvg_l cpdvg_h cin_amp cgate_l cgate_h cgp_l cgp_h cpd_fb cin_follower}
     set log [ngspice blocks_ac.sp]
-    check_reference $log
+    modelfit::check_reference $log
     set small [modelfit::read_figures $log $names]
     set top_cell [file join $root cells scarlet_cone.spice]
     set wire_vg [netlist_capacitor $top_cell cwire_vg]

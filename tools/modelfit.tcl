@@ -30,6 +30,38 @@ proc modelfit::read_figures {path names} {
     return $figures
 }
 
+# RUNS
+# Runs a deck in a folder of its own. ngspice's exit code alone misses a failed
+# measure or a missing vector, so its log is read as well.
+proc modelfit::run_ngspice {deck folder} {
+    file copy -force $deck [file join $folder [file tail $deck]]
+    set log [file join $folder [file rootname [file tail $deck]].log]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b [file tail $deck] >& [file tail $log]}]
+    cd $here
+    if {$failed} {
+        error "ngspice $deck failed, see $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text "\n"] {
+        if {[regexp -nocase {^\s*error|aborted|failed!|no such vector|timestep too small|singular matrix} $line]} {
+            error "ngspice $deck: $line (see $log)"
+        }
+    }
+    return $log
+}
+
+# half the lowest expected reference (0.81 uA at slow_cold) marks a dead bias
+proc modelfit::check_reference {log} {
+    set iref [dict get [read_figures $log iref_ua] iref_ua]
+    if {$iref < 0.4} {
+        error "dead reference in $log: $iref uA"
+    }
+}
+
 # LINEAR ALGEBRA
 # Gaussian elimination with partial pivoting on a small dense system
 proc modelfit::solve {matrix vector} {
