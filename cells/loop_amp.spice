@@ -9,13 +9,14 @@ Xinv2p range_h range_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 * INPUT UNITS
 * Minimum L, because drain-induced barrier lowering is all that holds the gain down.
 * W is set by flicker noise, which in this kit falls with W and hardly moves with L.
-* Four 10 um fingers keep the model bin of W >= 7 um; areas are those of two
-* shared inner drains and three sources.
-Xin1 VG PD source_1 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9 $ flicker on range L
-Xin2 VG PD source_2 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9
-Xin3 VG PD source_3 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9
-Xin4 VG PD source_4 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9
-Xin5 VG PD source_5 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9
+* Eight 10 um fingers keep the model bin of W >= 7 um; areas are those of four
+* shared inner drains and five sources. Range L runs one unit and range H all
+* five, so every unit carries 2 uA on either range and PD's hold point stays put.
+Xin1 VG PD source_1 VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=13.2 as=16.1 pd=82.64 ps=103.22 $ flicker on range L
+Xin2 VG PD source_2 VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=13.2 as=16.1 pd=82.64 ps=103.22
+Xin3 VG PD source_3 VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=13.2 as=16.1 pd=82.64 ps=103.22
+Xin4 VG PD source_4 VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=13.2 as=16.1 pd=82.64 ps=103.22
+Xin5 VG PD source_5 VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=13.2 as=16.1 pd=82.64 ps=103.22
 
 * INPUT SWITCHES
 * Unit 1 keeps an always-on switch so that every unit sees the same source resistance.
