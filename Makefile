@@ -20,13 +20,13 @@ test:
 	tclsh tests/all.tcl
 
 # every row bench on the whole IP at the typical corner, without mismatch
-main:
+main: layout
 	@for bench in $(ROW_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
 # the whole sign-off, as CI runs it
-signoff:
+signoff: layout logic
 	signoff run $(CONFIG)
 
 # single-device measurements behind the budgets, at every corner

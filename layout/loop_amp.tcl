@@ -43,7 +43,8 @@ proc via2 {x y} {
 # DEVICES
 # kind: device, half width and half height of the guard ring, parameters
 set kinds {
-    unit    {nfet_01v8 1.53  5.785 {w 10 l 0.15 nf 4 viagb 100}}
+    unit    {nfet_01v8 2.49  5.785 {w 10 l 0.15 nf 8 viagb 100}}
+    dummy   {nfet_01v8 1.53  5.785 {w 10 l 0.15 nf 4 viagb 100}}
     load    {pfet_01v8 2.715 4.655 {w 8 l 4 topc 0 viagt 100}}
     nswitch {nfet_01v8 0.79  1.63  {w 2 l 0.15 botc 0 viagb 100}}
     pswitch {pfet_01v8 0.79  1.655 {w 2 l 0.15 botc 0}}
@@ -116,35 +117,37 @@ hwire metal2 $vg_load [expr {[lindex $vg_x 0] - 0.16}] [expr {[lindex $vg_x end]
 hwire metal2 $range_b_y [expr {$xa + 0.07}] [expr {$last_switch + 0.16}]
 
 # INPUT ROW
-# Outer strips are sources, inner strips drains. Switches sit at the bottom of
-# the row, clear of the VG strap.
+# Eight fingers at a 0.48 um pitch: sources on the even strips, drains on the
+# odd ones, gate contacts alternately at the bottom and the top. Switches sit
+# at the bottom of the row, clear of the VG strap.
 set x [expr {round(($load_x(1) + $load_x(2)) * 50) / 100.0}]
-set x [expr {$x - (7 * 3.06 + 5 * 1.58 + 11 * $gap) / 2}]
+set x [expr {$x - (2 * 3.06 + 5 * 4.98 + 5 * 1.58 + 11 * $gap) / 2}]
 set dummies 0
 foreach unit {dummy 4 2 1 3 5 dummy} {
-    set x [expr {$x + 1.53}]
     if {$unit eq "dummy"} {
-        device unit in_dummy[incr dummies] $x 0
+        set x [expr {$x + 1.53}]
+        device dummy in_dummy[incr dummies] $x 0
         rect metal1 [expr {$x - 1.075}] -5.785 [expr {$x + 1.075}] 5.39
         set in_x(dummy$dummies) $x
         set x [expr {$x + 1.53 + $gap}]
         continue
     }
+    set x [expr {$x + 2.49}]
     device unit in$unit $x 0
     set in_x($unit) $x
-    foreach dx {-0.48 0.48} {
+    foreach dx {-1.44 -0.48 0.48 1.44} {
         via1 [expr {$x + $dx}] $vg_in
     }
-    foreach dx {-0.96 0 0.96} {
+    foreach dx {-1.92 -0.96 0 0.96 1.92} {
         via1 [expr {$x + $dx}] $source_y
     }
-    foreach dx {-0.72 0.24} {
+    foreach dx {-1.68 -0.72 0.24 1.2} {
         via1 [expr {$x + $dx}] $pd_y
     }
-    set xs [expr {$x + 1.53 + $gap + 0.79}]
+    set xs [expr {$x + 2.49 + $gap + 0.79}]
     set sw_x($unit) $xs
     device nswitch sw_in$unit $xs -4.155
-    hwire metal2 $source_y [expr {$x - 0.96}] [expr {$xs - 0.22}]
+    hwire metal2 $source_y [expr {$x - 1.92}] [expr {$xs - 0.22}]
     via1 [expr {$xs - 0.22}] $source_y
     rect metal1 [expr {$xs + 0.105}] -5.7 [expr {$xs + 0.335}] -5.31
     set gate_y [expr {$unit == 1 ? $vdd_y : $range_h_y}]
@@ -161,14 +164,14 @@ foreach unit {dummy 4 2 1 3 5 dummy} {
 # top strap is split at unit 1 so that VG leaves the row without crossing PD.
 set pd_left [expr {$in_x(dummy1) + 1.53 + $gap / 2}]
 set pd_right [expr {$in_x(dummy2) - 1.53 - $gap / 2}]
-hwire metal2 $vg_in [expr {$in_x(4) - 0.64}] [expr {$in_x(5) + 0.64}]
+hwire metal2 $vg_in [expr {$in_x(4) - 1.6}] [expr {$in_x(5) + 1.6}]
 hwire metal2 $pd_y $pd_left $pd_right 0.13
 foreach xg [list $pd_left $pd_right] {
     vwire metal1 $xg -5.405 5.39 0.115
     via1 $xg $pd_y
 }
-rect metal1 [expr {$pd_left - 0.115}] 5.16 [expr {$in_x(1) + 0.865}] 5.39
-rect metal1 [expr {$in_x(3) - 0.385}] 5.16 [expr {$pd_right + 0.115}] 5.39
+rect metal1 [expr {$pd_left - 0.115}] 5.16 [expr {$in_x(1) + 1.825}] 5.39
+rect metal1 [expr {$in_x(3) - 1.345}] 5.16 [expr {$pd_right + 0.115}] 5.39
 hwire metal2 $range_h_y [expr {$xb + 0.07}] [expr {$sw_x(5) + 0.16}]
 rect metal1 [expr {$xa - 0.765}] -5.9 [expr {$in_x(dummy2) + 1.505}] -5.67 ;# VSS
 
