@@ -1,4 +1,4 @@
-feedback block: range L gate law with PD held, and the CC_TOP hold
+feedback block: range L gate law with PD held, the CC_TOP hold and VG's capacitance on range L
 .param vdd=1.8 vpd=0.47
 .options sparse
 
@@ -58,5 +58,15 @@ ac lin 1 100 100
 let follow = abs(v(xfb.cc_top) / v(vg))
 let hold_ps = 1e12 * 2 * pi * 100 * 0.7p * follow
 echo "hold_ps = $&hold_ps"
+
+* VG CAPACITANCE ON RANGE L
+* Total from the gate resistor's current, and the part that returns through the
+* PD source, which acts across the loop instead of loading it.
+ac lin 1 100k 100k
+let omega = 2 * pi * real(frequency)
+let cvg_l = 1e15 * imag(-i(vgate) / v(vg)) / omega
+let cvg_pd = 1e15 * imag(i(vpd) / v(vg)) / omega
+echo "cvg_l_ff = $&cvg_l"
+echo "cvg_pd_ff = $&cvg_pd"
 .endc
 .end

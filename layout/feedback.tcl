@@ -80,8 +80,9 @@ proc pin {name layer x y} {
 
 set yp 3.4                   ;# pfet band
 set yn -3.95                 ;# nfet band
-array set col {hold 23.3 inv 27.9 tgl 30.5 tgh 33.1 cc 35.7}
-array set track {rangeBA 7.0 rangeA 7.7 ccTop 8.4 gateH 0.0 gateL -0.7 vg -1.4 rangeBC -6.5 rangeC -7.2}
+set yl $yn                   ;# range L lead, below the row
+array set col {hold 23.3 inv 27.9 tgl 30.5 tgh 33.1 cc 35.7 leadHold 40.4 lead 45.2}
+array set track {rangeBA 7.0 rangeA 7.7 ccTop 8.4 gateH 0.0 gateL -0.7 vg -1.4 clTop -2.2 rangeBC -6.5 rangeC -7.2}
 set rowX 39.3
 set rowY 5.0
 set pitch 3.13               ;# guard rings shared between units
@@ -103,18 +104,20 @@ foreach {name device w l column band} {
     ccp pfet_01v8_lvt 2 0.35 cc p
     offh nfet_01v8 0.42 0.15 cc n
     offl nfet_01v8 0.42 0.15 hold n
+    clp pfet_01v8_lvt 1 0.35 lead l
 } {
     set cx($name) $col($column)
     set cy($name) [set y$band]
     place $name sky130_fd_pr__$device $cx($name) $cy($name) w $w l $l
     set strip($name) [expr {$l / 2.0 + 0.145}]
     set ring($name) [expr {$l < 0.3 ? 0.79 : 0.89}]
-    set pad($name) [expr {$w / 2.0 + ($band eq "p" ? 0.32 : 0.275)}]
+    set pad($name) [expr {$w / 2.0 + ([string match pfet* $device] ? 0.32 : 0.275)}]
     set half($name) [expr {$w / 2.0 - 0.06}]
 }
 
-# C_c hold: both bodies on CC_TOP, in a well of their own
+# C_c and C_l holds: both bodies on the plate node, in a well of their own
 place hold sky130_fd_pr__pfet_01v8 $col(hold) $yp w 0.42 l 1 nf 2
+place leadHold sky130_fd_pr__pfet_01v8 $col(leadHold) $yl w 0.42 l 1 nf 2
 
 # SUPPLIES
 
@@ -132,17 +135,23 @@ strap [expr {$cx(offh) + $ring(offh)}] $ringX $yn 0.15
 rect li [expr {$ringX - 0.085}] [expr {$yn - 0.15}] [expr {$ringX + 0.085}] $rowY
 tap [expr {$cx(ccp) + $ring(ccp)}] $yp
 
+# C_l switch well up to the VDD bus
+set x [expr {$cx(clp) + $ring(clp)}]
+tap $x $yl
+bar $x $x $yl [expr {$rowY - 2.8}]
+
 # GATES
 
 foreach {name side net} {
     invp 1 rangeA  invn -1 rangeC  tglp 1 rangeA  tgln -1 rangeBC
     tghp 1 rangeBA  tghn -1 rangeC  offh -1 rangeBC  offl -1 rangeC
+    clp -1 rangeC
 } {
     gate $cx($name) [expr {$cy($name) + $side * $pad($name)}] $track($net)
 }
 
 # unused pads, grown to the minimum metal1 area
-foreach {name side} {tglp -1 tgln 1 tghp -1 tghn 1 ccp 1 offl 1} {
+foreach {name side} {tglp -1 tgln 1 tghp -1 tghn 1 ccp 1 offl 1 clp 1} {
     set y [expr {$cy($name) + $side * $pad($name)}]
     rect m1 [expr {$cx($name) - 0.13}] [expr {$y - $side * 0.115}] [expr {$cx($name) + 0.13}] [expr {$y + $side * 0.3}]
 }
@@ -174,22 +183,29 @@ foreach {p n side net} {
     via2 [expr {($xp + $xn) / 2}] $track($net)
 }
 
-# single diffusions; the hold has VG outside and CC_TOP in the middle
+# single diffusions; each hold has VG outside and its plate node in the middle
 foreach {x y net} [list \
     [expr {$col(cc) - $strip(ccp)}] $yp ccTop \
     [expr {$col(hold) + $strip(offl)}] $yn gateL \
     [expr {$col(hold) - 1.29}] $yp vg \
     [expr {$col(hold) + 1.29}] $yp vg \
-    $col(hold) $yp ccTop] {
+    $col(hold) $yp ccTop \
+    [expr {$col(lead) - $strip(clp)}] $yl clTop \
+    [expr {$col(lead) + $strip(clp)}] $yl gateL \
+    [expr {$col(leadHold) - 1.29}] $yl vg \
+    [expr {$col(leadHold) + 1.29}] $yl vg \
+    $col(leadHold) $yl clTop] {
     via1 $x $y
     bar $x $x $y $track($net)
     via2 $x $track($net)
 }
-tap $col(hold) [expr {$yp + 1.04}]        ;# top of the hold's guard ring
 
-# each hold gate to the diffusion it is diode-connected to
-rect m1 [expr {$col(hold) + 0.9}] $yp [expr {$col(hold) + 1.42}] [expr {$yp + 0.645}]
-rect m1 [expr {$col(hold) - 0.45}] [expr {$yp - 0.645}] $col(hold) $yp
+# top of each hold's guard ring, and each hold gate to the diffusion it is diode-connected to
+foreach {x y} [list $col(hold) $yp $col(leadHold) $yl] {
+    tap $x [expr {$y + 1.04}]
+    rect m1 [expr {$x + 0.9}] $y [expr {$x + 1.42}] [expr {$y + 0.645}]
+    rect m1 [expr {$x - 0.45}] [expr {$y - 0.645}] $x $y
+}
 
 # TRACKS
 
@@ -198,9 +214,10 @@ track $track(rangeA) [expr {$col(inv) - 0.17}] [expr {$col(tgl) + 0.17}]
 track $track(ccTop) 21.64 [expr {$col(cc) - $strip(ccp) + 0.17}]
 track $track(gateH) [expr {$col(tgh) + 0.1}] [expr {$last + 0.17}]
 track $track(gateL) [expr {$col(hold) + 0.05}] [expr {$rowX + [lsearch $units repL] * $pitch + 0.17}]
-track $track(vg) [expr {$col(hold) - 1.46}] [expr {$col(tgh) - 0.1}]
+track $track(vg) [expr {$col(hold) - 1.46}] [expr {$col(leadHold) + 1.46}]
+track $track(clTop) [expr {$col(leadHold) - 0.17}] [expr {$col(lead) - $strip(clp) + 0.17}]
 track $track(rangeBC) [expr {$col(inv) + 0.05}] [expr {$col(cc) + 0.17}]
-track $track(rangeC) [expr {$col(hold) - 0.17}] [expr {$col(tgh) + 0.17}]
+track $track(rangeC) [expr {$col(hold) - 0.17}] [expr {$col(lead) + 0.17}]
 
 # FEEDBACK ROW
 
@@ -279,6 +296,21 @@ rect m3 [expr {$rowX - 0.17}] [expr {$rowY + 2.3}] [expr {$rowX + 0.17}] 9.6
 rect m3 20.2 9.0 [expr {$rowX + 0.17}] 9.6
 rect m4 19.9 [expr {$track(ccTop) - 0.2}] 22.0 [expr {$track(ccTop) + 0.2}]
 via3 21.8 $track(ccTop)
+
+# RANGE L LEAD CAPACITOR
+
+# capm from x = 46.8 to 51.8 and y = -7.25 to -2.25, so that CL_TOP's and RANGE's
+# metal3 ends and the GATE_L track stay 1.34 um clear of it (capm.11)
+place cl sky130_fd_pr__cap_mim_m3_1 50.03 -4.75 w 5 l 5
+
+# top plate back over the switch to CL_TOP, bottom plate strip up to the PD bus
+set x [expr {$col(lead) - $strip(clp)}]
+via3 $x $track(clTop)
+rect m4 [expr {$x - 0.2}] [expr {$track(clTop) - 0.4}] 47.6 [expr {$track(clTop) + 0.2}]
+rect m4 52.98 -2.3 53.42 7.65
+via3 53.2 7.45
+rect m3 53.035 6.585 53.365 7.64
+via2 53.2 6.75
 
 # PORTS
 
