@@ -301,12 +301,12 @@ via3 21.8 $track(ccTop)
 
 # capm from x = 46.8 to 51.8 and y = -7.25 to -2.25, so that CL_TOP's and RANGE's
 # metal3 ends and the GATE_L track stay 1.34 um clear of it (capm.11)
-place cl sky130_fd_pr__cap_mim_m3_1 50.03 -4.75 w 5 l 5
+place cl sky130_fd_pr__cap_mim_m3_1 50.53 -4.25 w 4 l 4
 
 # top plate back over the switch to CL_TOP, bottom plate strip up to the PD bus
 set x [expr {$col(lead) - $strip(clp)}]
 via3 $x $track(clTop)
-rect m4 [expr {$x - 0.2}] [expr {$track(clTop) - 0.4}] 47.6 [expr {$track(clTop) + 0.2}]
+rect m4 [expr {$x - 0.2}] [expr {$track(clTop) - 0.4}] 48.4 [expr {$track(clTop) + 0.2}]
 rect m4 52.98 -2.3 53.42 7.65
 via3 53.2 7.45
 rect m3 53.035 6.585 53.365 7.64
