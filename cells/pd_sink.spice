@@ -26,8 +26,8 @@ XCDELAY sense VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * long inverters, because sense moves slowly
 XINV1P sense_b sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINV1N sense_b sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XINV2P sink_on sense_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XINV2N sink_on sense_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XINV2P latch_on sense_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XINV2N latch_on sense_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * STATE OUTPUT
 * Its own inverter, so that the logic's wiring never loads the latch
@@ -38,7 +38,7 @@ XOUTN SINK_ON sense_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * The switches are in the gate path only, so nothing on PD carries photocurrent.
 * Mfb_H is ten units of Mfb_L, so on range H the loop lifts VG past the release
 * level only if the sink is well above ten times what Mfb_L carries there.
-XMPASS VBN sink_on sink_gate VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPASS VBN latch_on sink_gate VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMOFF sink_gate sense_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSINK PD sink_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VBN mirror, 140 to 280 nA
 
