@@ -6,7 +6,7 @@ vsupply supply 0 pwl(0 0 20u {vdd})
 rsupply supply VDD_LOAD 10
 vblock VDD_LOAD VDD 0
 
-xbias VDD 0 VBP VBN bias_ref
+xbias VDD 0 VBP VBN VBP_SENSE VBN_SENSE bias_ref
 
 * LOOP AMPLIFIER LOADS
 vpload pload 0 0.9
@@ -37,7 +37,7 @@ skill VDD VBP kill 0 kill_switch
 
 .control
 save @m.xbias.xmref.msky130_fd_pr__pfet_01v8[id] @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id]
-+ @m.xbias.xmpu1.msky130_fd_pr__pfet_01v8[id] i(vblock) VBP VBN
++ @m.xbias.xmpu1.msky130_fd_pr__pfet_01v8[id] i(vblock) VBP VBN VBP_SENSE VBN_SENSE
 tran 10n 100u 0 20n
 
 let iref = abs(@m.xbias.xmref.msky130_fd_pr__pfet_01v8[id])
@@ -52,6 +52,8 @@ meas tran istart_final avg istart from=66u to=69u
 meas tran iblock_final avg iblock from=66u to=69u
 meas tran vbp_final find v(VBP) at=69u
 meas tran vbn_final find v(VBN) at=69u
+meas tran vbp_sense_final find v(VBP_SENSE) at=69u
+meas tran vbn_sense_final find v(VBN_SENSE) at=69u
 
 * SETTLING AFTER THE RAMP
 let off_ramp = (abs(iref / iref_final - 1) gt 0.05) * (time lt 69u)
@@ -83,6 +85,8 @@ echo "iblock_ua = $&iblock_ua"
 echo "settle_us = $&settle_us"
 echo "vbp = $&vbp_final"
 echo "vbn = $&vbn_final"
+echo "vbp_sense = $&vbp_sense_final"
+echo "vbn_sense = $&vbn_sense_final"
 echo "iref_end_ua = $&iref_end_ua"
 echo "restart_us = $&restart_us"
 .endc

@@ -7,7 +7,7 @@ follower block: gain, headroom, bandwidth and sink noise into 2 pF
 * bias_ref has a supply of its own, which keeps it out of the follower's current.
 vdd vdd 0 {vdd}
 vdd_bias vdd_bias 0 {vdd}
-xbias vdd_bias 0 vbp vbn bias_ref
+xbias vdd_bias 0 vbp vbn vbp_sense vbn_sense bias_ref
 
 * VG SOURCE
 * 300k stands for the loop amplifier output on range L

@@ -14,7 +14,7 @@ Vdd_bias vdd_bias 0 {vdd}
 
 * RANGE L, VG AT PD + 0.5 V
 Vdd_l vdd_l 0 {vdd}
-Xbias_l vdd_bias 0 vbp_l vbn_l bias_ref
+Xbias_l vdd_bias 0 vbp_l vbn_l vbp_sense_l vbn_sense_l bias_ref
 Vrange_l range_src_l 0 0
 Rrange_l range_src_l range_l 10k
 Xamp_l vdd_l 0 pd_l vg_l vbp_l range_l loop_amp
@@ -26,7 +26,7 @@ Vin_l pd_l hold_l dc 0 ac 1
 
 * RANGE H, VG AT PD + 0.5 V
 Vdd_h vdd_h 0 {vdd}
-Xbias_h vdd_bias 0 vbp_h vbn_h bias_ref
+Xbias_h vdd_bias 0 vbp_h vbn_h vbp_sense_h vbn_sense_h bias_ref
 Vrange_h range_src_h 0 {vdd}
 Rrange_h range_src_h range_h 10k
 Xamp_h vdd_h 0 pd_h vg_h vbp_h range_h loop_amp
@@ -38,7 +38,7 @@ Vin_h pd_h hold_h dc 0 ac 1
 
 * RANGE H WITH 0.6 PF, FOR THE AMPLIFIER'S OWN CAPACITANCE ON VG
 Vdd_c vdd_c 0 {vdd}
-Xbias_c vdd_bias 0 vbp_c vbn_c bias_ref
+Xbias_c vdd_bias 0 vbp_c vbn_c vbp_sense_c vbn_sense_c bias_ref
 Vrange_c range_src_c 0 {vdd}
 Rrange_c range_src_c range_c 10k
 Xamp_c vdd_c 0 pd_c vg_c vbp_c range_c loop_amp
@@ -50,7 +50,7 @@ Vin_c pd_c hold_c dc 0 ac 1
 
 * RANGE L WITH 0.6 PF, FOR THE AMPLIFIER'S OWN CAPACITANCE ON VG
 Vdd_d vdd_d 0 {vdd}
-Xbias_d vdd_bias 0 vbp_d vbn_d bias_ref
+Xbias_d vdd_bias 0 vbp_d vbn_d vbp_sense_d vbn_sense_d bias_ref
 Vrange_d range_src_d 0 0
 Rrange_d range_src_d range_d 10k
 Xamp_d vdd_d 0 pd_d vg_d vbp_d range_d loop_amp
@@ -62,7 +62,7 @@ Vin_d pd_d hold_d dc 0 ac 1
 
 * RANGE L AT THE LOW END OF VG, PD + 0.15 V
 Vdd_lo vdd_lo 0 {vdd}
-Xbias_lo vdd_bias 0 vbp_lo vbn_lo bias_ref
+Xbias_lo vdd_bias 0 vbp_lo vbn_lo vbp_sense_lo vbn_sense_lo bias_ref
 Vrange_lo range_src_lo 0 0
 Rrange_lo range_src_lo range_lo 10k
 Xamp_lo vdd_lo 0 pd_lo vg_lo vbp_lo range_lo loop_amp
@@ -74,7 +74,7 @@ Vin_lo pd_lo hold_lo dc 0 ac 1
 
 * RANGE H AT THE HIGH END OF VG, VDD - 0.31 V
 Vdd_hi vdd_hi 0 {vdd}
-Xbias_hi vdd_bias 0 vbp_hi vbn_hi bias_ref
+Xbias_hi vdd_bias 0 vbp_hi vbn_hi vbp_sense_hi vbn_sense_hi bias_ref
 Vrange_hi range_src_hi 0 {vdd}
 Rrange_hi range_src_hi range_hi 10k
 Xamp_hi vdd_hi 0 pd_hi vg_hi vbp_hi range_hi loop_amp

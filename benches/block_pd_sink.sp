@@ -6,7 +6,7 @@ pd_sink block: set and release levels on VG, sink current and leakage when off
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vdd_bias vdd_bias 0 {vdd}
-xbias vdd_bias 0 vbp vbn bias_ref
+xbias vdd_bias 0 vbp vbn vbp_sense vbn_sense bias_ref
 
 * PD, held at the top of its hold range (0.54 V, slow_cold in the dark)
 vpd pd 0 {vpd}

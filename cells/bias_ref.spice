@@ -1,4 +1,4 @@
-.subckt bias_ref VDD VSS VBP VBN
+.subckt bias_ref VDD VSS VBP VBN VBP_SENSE VBN_SENSE
 
 * PMOS MIRROR
 XMREF VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -37,5 +37,40 @@ XMPU5 stack_5 VSS stack_4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0
 XMPU6 detect VSS stack_5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSENSE detect gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pair unit, trips near 0.1 uA of core current
 XMSTART VBP detect VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls VBP down, off once running
+
+* RANGE_SENSE BIAS
+* range_sense switches the loads on these two lines, so they are kept apart
+* from VBN and VBP, which bias the signal path. Six units in series carry a
+* sixth of the unit current, about 0.17 uA a leg.
+XMSCOPY1 copy_1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSCOPY2 copy_2 VBP copy_1 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSCOPY3 copy_3 VBP copy_2 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSCOPY4 copy_4 VBP copy_3 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSCOPY5 copy_5 VBP copy_4 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSCOPY6 VBN_SENSE VBP copy_5 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The bottom position holds two units, so the stack is 5.5 units long. A plain
+* stack of six sat 4 to 6 mV above VBN, from the body effect of its upper units,
+* and this one stays within 1.7 mV of VBN at every corner.
+XMSBN1 VBN_SENSE VBN_SENSE diode_n_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSBN2 diode_n_1 VBN_SENSE diode_n_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSBN3 diode_n_2 VBN_SENSE diode_n_3 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSBN4 diode_n_3 VBN_SENSE diode_n_4 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSBN5 diode_n_4 VBN_SENSE diode_n_5 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSBN6 diode_n_5 VBN_SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSBN7 diode_n_5 VBN_SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the same stack as a mirror, into a diode at the density of XMREF
+XMSMIR1 VBP_SENSE VBN_SENSE mirror_1 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSMIR2 mirror_1 VBN_SENSE mirror_2 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSMIR3 mirror_2 VBN_SENSE mirror_3 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSMIR4 mirror_3 VBN_SENSE mirror_4 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSMIR5 mirror_4 VBN_SENSE mirror_5 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSMIR6 mirror_5 VBN_SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSMIR7 mirror_5 VBN_SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSBP1 diode_p_1 VBP_SENSE VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSBP2 diode_p_2 VBP_SENSE diode_p_1 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSBP3 diode_p_3 VBP_SENSE diode_p_2 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSBP4 diode_p_4 VBP_SENSE diode_p_3 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSBP5 diode_p_5 VBP_SENSE diode_p_4 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSBP6 VBP_SENSE VBP_SENSE diode_p_5 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends bias_ref

@@ -6,12 +6,12 @@ xcore VDD VSS PD PD RANGE OUT ABOVE SINK_ON scarlet_cone_core
 * can break the loop there with this very wiring.
 .subckt scarlet_cone_core VDD VSS PD PD_AMP RANGE OUT ABOVE SINK_ON
 
-xbias VDD VSS VBP VBN bias_ref
+xbias VDD VSS VBP VBN VBP_SENSE VBN_SENSE bias_ref
 xamp VDD VSS PD_AMP VG VBP RANGE loop_amp
 xfb VDD VSS PD VG RANGE SENSE feedback
 xfol VDD VSS VG OUT VBN follower
 xsink VDD VSS PD VG VBN VBP SINK_ON pd_sink
-xsense VDD VSS SENSE RANGE VBN VBP ABOVE range_sense
+xsense VDD VSS SENSE RANGE VBN_SENSE VBP_SENSE ABOVE range_sense
 
 * ESTIMATED WIRE LOADS
 * Routes between the blocks only; each drawn block's own wiring is in its extraction.
@@ -21,6 +21,8 @@ cwire_vg VG VSS 10f
 cwire_vg_sink VG VSS 3f $ tap to the sink's sense gate
 cwire_vbp VBP VSS 15f
 cwire_vbn VBN VSS 10f
+cwire_vbp_sense VBP_SENSE VSS 10f
+cwire_vbn_sense VBN_SENSE VSS 10f
 cwire_out OUT VSS 10f
 cwire_sense SENSE VSS 10f
 cwire_range RANGE VSS 10f

@@ -7,7 +7,7 @@ model bench: loop_amp trip voltage and follower transfer against VG
 * SUPPLY AND BIAS
 * The blocks take only gates from bias_ref, so one reference serves them all.
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vbn bias_ref
+xbias vdd 0 vbp vbn vbp_sense vbn_sense bias_ref
 vrange_l range_src_l 0 0
 rrange_l range_src_l range_l 10k
 vrange_h range_src_h 0 {vdd}

@@ -18,30 +18,30 @@ rrange_h range_src_h range_h 10k
 vin_l in_l 0 dc {vpd_l} ac 1
 vhold_l hold_l 0 dc {vg_l}
 xamp_l vdd 0 in_l hold_l vbp_l range_l loop_amp
-xbias_l vdd 0 vbp_l vbn_l bias_ref
+xbias_l vdd 0 vbp_l vbn_l vbp_sense_l vbn_sense_l bias_ref
 vpd_lo pd_lo 0 dc {vpd_l}
 vout_l out_l 0 dc {vg_l} ac 1
 xamp_lo vdd 0 pd_lo out_l vbp_lo range_l loop_amp
-xbias_lo vdd 0 vbp_lo vbn_lo bias_ref
+xbias_lo vdd 0 vbp_lo vbn_lo vbp_sense_lo vbn_sense_lo bias_ref
 vin_h in_h 0 dc {vpd_h} ac 1
 vhold_h hold_h 0 dc {vg_h}
 xamp_h vdd 0 in_h hold_h vbp_h range_h loop_amp
-xbias_h vdd 0 vbp_h vbn_h bias_ref
+xbias_h vdd 0 vbp_h vbn_h vbp_sense_h vbn_sense_h bias_ref
 vpd_ho pd_ho 0 dc {vpd_h}
 vout_h out_h 0 dc {vg_h} ac 1
 xamp_ho vdd 0 pd_ho out_h vbp_ho range_h loop_amp
-xbias_ho vdd 0 vbp_ho vbn_ho bias_ref
+xbias_ho vdd 0 vbp_ho vbn_ho vbp_sense_ho vbn_sense_ho bias_ref
 
 * LOOP AMPLIFIER WITH VG FREE, FOR THE MILLER SHARE OF PD'S LOAD
 * A servo with a 0.16 uHz pole holds VG's DC level and leaves the amplifier open at 1 kHz.
 xamp_lf vdd 0 pd_lf vg_lf vbp_lf range_l loop_amp
-xbias_lf vdd 0 vbp_lf vbn_lf bias_ref
+xbias_lf vdd 0 vbp_lf vbn_lf vbp_sense_lf vbn_sense_lf bias_ref
 bservo_lf servo_lf 0 v = vpd_l + 100 * (v(vg_lf) - vg_l)
 rservo_lf servo_lf hold_lf 1meg
 cservo_lf hold_lf 0 1
 vin_lf pd_lf hold_lf dc 0 ac 1
 xamp_hf vdd 0 pd_hf vg_hf vbp_hf range_h loop_amp
-xbias_hf vdd 0 vbp_hf vbn_hf bias_ref
+xbias_hf vdd 0 vbp_hf vbn_hf vbp_sense_hf vbn_sense_hf bias_ref
 bservo_hf servo_hf 0 v = vpd_h + 100 * (v(vg_hf) - vg_h)
 rservo_hf servo_hf hold_hf 1meg
 cservo_hf hold_hf 0 1
@@ -61,7 +61,7 @@ xfb_h vdd 0 source_h gate_h range_h vdd feedback
 * FOLLOWER INTO THE 2 PF LOAD
 vfollow follow 0 dc {vg_l} ac 1
 xfol vdd 0 follow out vbn_fol follower
-xbias_fol vdd 0 vbp_fol vbn_fol bias_ref
+xbias_fol vdd 0 vbp_fol vbn_fol vbp_sense_fol vbn_sense_fol bias_ref
 xload0 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xload1 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
