@@ -417,15 +417,17 @@ range_sense
 -----------
 
 range_sense compares the replicas' current on SENSE with a reference taken
-from VBN and gives ABOVE. The replica current, I_ph/6 on either range, flows
-from VDD through two diode-connected pfet_01v8_lvt units (W=4 L=16) and is
-mirrored by four more units (k = 2) onto the node compare. A stack of 21
-nfet_01v8 units (W=1.5 L=11.75) with their gates on VBN pulls compare down,
-the bottom ten on range L and all 21 on range H. While ABOVE is low the bottom
-unit (range L) or the bottom two (range H) are shorted, so as ABOVE rises a
-tenth of the reference leaves and compare goes to the rail. A Schmitt inverter
-with both stacks starved (about 140 nA from VBP and 60 nA from VBN at tt) and
-a plain inverter give ABOVE, which drives a kit buffer over 20 fF.
+from VBN_SENSE and gives ABOVE. VBN_SENSE and VBP_SENSE are bias_ref's copies
+of VBN and VBP for range_sense alone (see OUT kicked by the edges of ABOVE).
+The replica current, I_ph/6 on either range, flows from VDD through two
+diode-connected pfet_01v8_lvt units (W=4 L=16) and is mirrored by four more
+units (k = 2) onto the node compare. A stack of 21 nfet_01v8 units (W=1.5
+L=11.75) with their gates on VBN_SENSE pulls compare down, the bottom ten on
+range L and all 21 on range H. While ABOVE is low the bottom unit (range L) or
+the bottom two (range H) are shorted, so as ABOVE rises a tenth of the
+reference leaves and compare goes to the rail. A Schmitt inverter with both
+stacks starved (about 140 nA from VBP_SENSE and 60 nA from VBN_SENSE at tt)
+and a plain inverter give ABOVE, which drives a kit buffer over 20 fF.
 
 A stack divides its unit's current in any inversion level, so the range
 references keep their ratios over the corners (10 to 9 units within 0.1% and
@@ -625,6 +627,127 @@ read at 12.2 nA at tt against the 18.2 nA that range_threshold finds, and at
 Fix. The light moves one decade a millisecond through both thresholds and fast
 elsewhere. The change down is then read at 13.5 to 20.4 nA and the change up
 at 66.5 to 81.8 nA, where the up figure includes the 8-sample attack.
+
+OUT kicked by the edges of ABOVE (R29)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. range_sense hung its 21 stack gates and the Schmitt's starved sources
+on VBN and VBP, which also bias the follower's sink and the loop amplifier's
+loads. When ABOVE switches, the shorted stack units and the Schmitt's inner
+nodes jump, and their charge reached OUT through both lines. The largest kick
+came as ABOVE rose on range L, 1.6 to 2.4 mV. ABOVE can switch while valid is
+high, on range H between the two thresholds and whenever an LED pulse crosses
+one, so an ADC sample could land on such a kick.
+
+Fix. bias_ref has two more outputs, VBN_SENSE and VBP_SENSE, and only
+range_sense is connected to them. Its existing devices are unchanged.
+
+- Six pfet_01v8 units (W=8 L=4, as XMREF) in series on VBP carry a sixth of
+  the reference into an nfet_01v8 diode stack of 4/4 units, the XMBN unit.
+- A plain stack of equal units did not sit at VBN's level. In a scratch
+  operating-point deck, four units in series fed by four pfet units sat 2.9 to
+  6.1 mV above VBN over the corners, because of the body effect of the upper
+  units, and above_kick then read both thresholds about 6% high at tt. The
+  diode stack therefore has five positions in series with two units in the
+  bottom one, 5.5 units of length against the copy's six. VBN_SENSE then lies
+  within -1.7 to +1.1 mV of VBN (table below).
+- The same nfet stack on VBN_SENSE mirrors the current into six pfet units in
+  series as a diode, which gives VBP_SENSE within 0.5 mV of VBP.
+- Each unit is a separate instance. The two legs draw 0.27 to 0.44 uA over the
+  corners, and the supply bench reads 19.44 uA at tt against 19.10 uA before
+  (``signoff sim signoff/scarlet_cone.toml supply --corner C --samples 0``).
+- The copy stack puts six more 8/4 gates on VBP. The reference still starts
+  in 17.3 us at tt and 19.7 us at slow_cold (``signoff sim
+  signoff/scarlet_cone.toml startup --corner C --samples 0``), and the noise
+  row is unchanged (0.124% at tt, 0.131% at slow_cold).
+
+The bench above_kick finds each threshold itself, because the thresholds move
+over the corners. The light rises from 35 to 75 nA on range L and falls from
+30 to 12 nA on range H along exponential ramps of 1 ms and 2 ms. ABOVE's lag
+grows in proportion to the ramp's rate, so the threshold is taken as twice the
+slow ramp's figure less the fast one's, which lies within 0.9% of
+range_threshold's staircase at every corner. The light then steps from 20%
+short of that threshold to 20% past it and back, 400 us apart. OUT's course
+is the exponential through OUT at 20, 15 and 10 us before the edge, extended
+over the 20 us centred on the edge. Where those three values do not decay, it
+is OUT's value 10 us before the edge. The kick is OUT's largest distance from
+that course over the 20 us. A course held at OUT's value 10 us before the edge
+read 0.046 mV at fast_hot as ABOVE fell on range H, and that was the step's
+own settling (time constant about 3 us). With every window moved 50 us after
+its edge, the bench read at most 0.0002 mV at fast_hot, so the course leaves no
+offset of its own. The bench takes 24 to 26 s of CPU a corner.
+
+Kick in mV, with loop_amp and feedback extracted and the other blocks from
+their schematics (``signoff sim signoff/scarlet_cone.toml above_kick --corner
+C --samples 0``). "Before" is the same bench on the revision before this
+change. The VBN_SENSE column is VBN_SENSE minus VBN from ``signoff sim
+signoff/scarlet_cone.toml block_bias_ref --corner C --samples 0``.
+
+==========  ===========  ===========  ============  =============
+Corner      Before, L    Before, H    After, worst  VBN_SENSE
+            rise / fall  fall / rise  of the four   (mV)
+==========  ===========  ===========  ============  =============
+tt          2.14 / 0.75  0.69 / 1.15  0.0023        -0.41
+slow_cold   1.60 / 0.69  0.60 / 0.83  0.0012        -1.00
+slow_hot    1.93 / 0.68  0.68 / 1.01  0.0011        +1.11
+fast_cold   2.29 / 0.78  0.67 / 1.35  0.0091        -1.68
+fast_hot    2.39 / 0.71  0.64 / 1.44  0.0103        +0.72
+==========  ===========  ===========  ============  =============
+
+range_threshold before and after the change (``signoff sim
+signoff/scarlet_cone.toml range_threshold --corner C --samples 0``, same
+views). The supply current and the delays are those after the change. The
+change lengthened the delay up by 2.0 to 2.9 us and moved the delay down by
+-0.5 to +0.7 us.
+
+==========  ===============  ===============  ======  ===========
+Corner      L to H (nA),     H to L (nA),     Supply  Delay up /
+            before / after   before / after   (uA)    down (us)
+==========  ===============  ===============  ======  ===========
+tt          50.3 / 50.0      18.2 / 18.1      0.161   48.2 / 31.6
+slow_cold   45.7 / 45.0      15.2 / 14.9      0.155   57.0 / 36.7
+slow_hot    49.1 / 49.9      16.6 / 16.9      0.161   57.4 / 35.2
+fast_cold   53.3 / 51.9      20.9 / 20.4      0.163   41.2 / 27.7
+fast_hot    57.9 / 58.4      22.5 / 22.7      0.189   42.8 / 26.7
+==========  ===============  ===============  ======  ===========
+
+ABOVE changes once after each step, and each replica keeps at least 0.41 V of
+V_DS (slow_cold, range H). Over 30 mismatch samples at tt (``--samples 30``)
+the thresholds' sigma over mean is 7.6% on range L and 3.5% on range H, against
+8.33%. The legs add devices to the netlist ahead of range_sense, so every later
+device draws a new mismatch sample. With the legs in bias_ref but range_sense
+still on VBN and VBP, the same 30 samples gave 7.2% and 3.5%, so most of the
+rise from the 6.2% of the previous revision's sign-off run comes from the new
+draws. Over 30 samples of block_bias_ref
+(``signoff sim signoff/scarlet_cone.toml block_bias_ref --corner tt --samples
+30``) the sigma of VBN_SENSE is 1.94 mV against 1.89 mV for VBN.
+
+Power-up after the change (``signoff sim signoff/scarlet_cone.toml powerup
+--corner C --samples 0 --at iph=1e-9``, and ``--at iph=1e-8 --at range_h=1``):
+OUT is within 1 mV 40.6 to 88.3 us after the start of the ramp at the five
+corners. The peak of PD on range H at tt rose from 73 to 236 mV, and it
+reached 303 mV at fast_cold. With the legs in bias_ref but range_sense still
+on VBN and VBP the peak at tt was 72 mV, so the rise comes from the gate
+capacitance that VBN and VBP no longer carry, which changes the timing of the
+first charge of PD. pd_sink still clears it, and at tt OUT now settles in
+49.9 us on range H against 78.5 us before.
+
+SINK_ON and the latch node (R30)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. ngspice folds names to lower case, so pd_sink's internal node sink_on
+and its port SINK_ON were one net. The output inverter XOUTP/XOUTN drove that
+net in parallel with the latch's own inverter, and the logic's 20 fF route and
+buffer loaded the latch.
+
+Fix. The latch's node is latch_on, and SINK_ON is driven by XOUTP/XOUTN alone.
+A script over every subcircuit in cells/ found no other pair of nets that
+differ only in case. With this change alone, the power-up bench at tt gives
+the figures of the previous revision within 0.2 us (OUT within 1 mV after
+67.8 us at 1 nA on range L and 78.5 us at 10 nA on range H, PD's peak 63.7
+and 72.6 mV). block_pd_sink at tt gives the same sink current, set and
+release levels, set delay and leakage as before (190.4 nA, 0.385 V, 0.888 V,
+2.69 us, 0.58 pA).
 
 Runs outside CI
 ---------------
