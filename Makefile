@@ -12,7 +12,7 @@ FLOW_HOME ?= /opt/orfs/flow
 FLOW_WORK := $(CURDIR)/build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/range_ctrl/base
 
-.PHONY: test main signoff char blocks powerup rangeheld cases layout pictures crossings model datasheet \
+.PHONY: test main signoff char blocks powerup psrr rangeheld cases layout pictures crossings model datasheet \
 	logic range_ctrl_tb flow
 
 # tcltest suite of the measurement code
@@ -46,6 +46,12 @@ powerup:
 	@for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) powerup --corner $$corner --at iph=1e-9 || exit 1; \
 		signoff sim $(CONFIG) powerup --corner $$corner --at iph=1e-8 --at range_h=1 || exit 1; \
+	done
+
+# contrast per mV of supply ripple at 10 nA on range L, and each block's share, at every corner
+psrr:
+	@for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) supply_rejection --corner $$corner || exit 1; \
 	done
 
 # a change to range H at 10 nA after CC_TOP has rested for half a second, at every corner
