@@ -75,20 +75,18 @@ echo "vg_min = $&vg_min"
 * of OUT per e-fold of light.
 noise v(out) vsrc dec 20 10 1e4 1
 setplot noise2
-let sink_sq = onoise_total.m.xfol.xms0.msky130_fd_pr__nfet_01v8^2
-let sink_sq = sink_sq + onoise_total.m.xfol.xms1.msky130_fd_pr__nfet_01v8^2
-let sink_sq = sink_sq + onoise_total.m.xfol.xms2.msky130_fd_pr__nfet_01v8^2
-let sink_sq = sink_sq + onoise_total.m.xfol.xms3.msky130_fd_pr__nfet_01v8^2
-let sink_sq = sink_sq + onoise_total.m.xfol.xms4.msky130_fd_pr__nfet_01v8^2
-let follower_sq = onoise_total.m.xfol.xmf0.msky130_fd_pr__nfet_01v8_lvt^2
-let follower_sq = follower_sq + onoise_total.m.xfol.xmf1.msky130_fd_pr__nfet_01v8_lvt^2
-let follower_sq = follower_sq + onoise_total.m.xfol.xmf2.msky130_fd_pr__nfet_01v8_lvt^2
-let follower_sq = follower_sq + onoise_total.m.xfol.xmf3.msky130_fd_pr__nfet_01v8_lvt^2
-let follower_sq = follower_sq + onoise_total.m.xfol.xmf4.msky130_fd_pr__nfet_01v8_lvt^2
-let follower_sq = follower_sq + onoise_total.m.xfol.xmf5.msky130_fd_pr__nfet_01v8_lvt^2
-let follower_sq = follower_sq + onoise_total.m.xfol.xmf6.msky130_fd_pr__nfet_01v8_lvt^2
-let follower_sq = follower_sq + onoise_total.m.xfol.xmf7.msky130_fd_pr__nfet_01v8_lvt^2
-let vbn_sq = onoise_total.m.xbias.xmbn.msky130_fd_pr__nfet_01v8^2
+let sink_sq = 0
+foreach unit xms0a xms0b xms0c xms0d xms1a xms1b xms1c xms1d xms2a xms2b xms2c xms2d xms3a xms3b xms3c xms3d xms4a xms4b xms4c xms4d
+  let sink_sq = sink_sq + onoise_total.m.xfol.{$unit}.msky130_fd_pr__nfet_01v8^2
+end
+let follower_sq = 0
+foreach unit xmf0 xmf1 xmf2 xmf3 xmf4 xmf5 xmf6 xmf7
+  let follower_sq = follower_sq + onoise_total.m.xfol.{$unit}.msky130_fd_pr__nfet_01v8_lvt^2
+end
+let vbn_sq = 0
+foreach unit xmbn1 xmbn2 xmbn3 xmbn4
+  let vbn_sq = vbn_sq + onoise_total.m.xbias.{$unit}.msky130_fd_pr__nfet_01v8^2
+end
 let vn_sink_uv = sqrt(sink_sq) * 1e6
 let vn_vbn_uv = sqrt(vbn_sq) * 1e6
 let vn_out_uv = sqrt(sink_sq + vbn_sq) * 1e6
