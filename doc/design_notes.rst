@@ -626,6 +626,210 @@ Fix. The light moves one decade a millisecond through both thresholds and fast
 elsewhere. The change down is then read at 13.5 to 20.4 nA and the change up
 at 66.5 to 81.8 nA, where the up figure includes the 8-sample attack.
 
+Supply rejection and bias-line noise
+------------------------------------
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+The bench supply_rejection wires the blocks of scarlet_cone_core as the top
+level does, wire loads included, but gives each block a supply of its own. At
+10 nA on range L it applies 1 mV of ripple to every supply at once and divides
+OUT's ripple by OUT's change for 1% of photocurrent at 10 Hz (343 uV at tt,
+313 to 388 uV over the corners). The figure is the contrast that 1 mV of VDD
+ripple imitates, in % per mV. The bench also gives the worst figure of a
+sweep from 100 Hz to 1 MHz, the ripple of VG, VBN and the load units' V_SG,
+and each block's share with the ripple on that block's supply alone.
+``make psrr`` runs it at the five corners, with loop_amp and feedback
+extracted and the other blocks from their schematics. It takes 2.8 to 4.4 s
+of CPU a corner, signoff included.
+
+The aim is at most 0.5% per mV at every frequency up to 1 MHz. Figures in %
+per mV, before and after the changes below:
+
+==========  ==============  ==============  ==============  ==============  ==========================
+Corner      100 Hz          10 kHz          100 kHz         1 MHz           Worst (frequency)
+==========  ==============  ==============  ==============  ==============  ==========================
+tt          0.017 / 0.023   0.018 / 0.023   0.178 / 0.117   0.999 / 0.312   1.005 (892 kHz) / 0.312
+slow_cold   0.021 / 0.032   0.022 / 0.031   0.262 / 0.159   1.270 / 0.390   1.348 (709 kHz) / 0.390
+slow_hot    0.016 / 0.023   0.017 / 0.022   0.215 / 0.124   0.935 / 0.281   0.963 (795 kHz) / 0.281
+fast_cold   0.018 / 0.024   0.018 / 0.024   0.142 / 0.105   0.956 / 0.313   0.956 (1 MHz) / 0.313
+fast_hot    0.022 / 0.025   0.030 / 0.032   0.171 / 0.160   0.679 / 0.268   0.679 (1 MHz) / 0.268
+==========  ==============  ==============  ==============  ==============  ==========================
+
+After the changes every worst figure lies at 1 MHz. Below 10 kHz the loop
+holds VG and the ripple stays 15 times under the aim. The low-frequency
+figure rose by a third, nearly all of it in the follower's share (0.034 to
+0.040 at tt). Below the corner of the cascode's gate filter the drain still
+follows VDD, and the follower now works at a lower V_DS.
+
+Main paths. The ripple reaches OUT through VG once the loop gain falls above
+100 kHz. At 1 MHz VG moved by 354 uV per mV at tt before (414 at slow_cold),
+and the load units' V_SG by 31 uV (35). The block shares mostly cancel: at
+slow_cold and 1 MHz bias_ref alone gives 15.2% per mV and loop_amp alone
+16.7, but the two together only 2.43, because what counts is VDD less VBP.
+pd_sink and range_sense also hang pfet gates on VBP, so their shares (0.77 and
+0.55) oppose that pair. Scratch copies of the bench, not committed, held VBP
+on the loop amplifier's supply with an ideal 100 pF. The worst figure fell to
+0.46 at tt and 0.59 at slow_cold, and what was left at slow_cold, 1 MHz, came
+from loop_amp's own supply (0.29), the follower's drain on VDD (0.22) and
+feedback (0.13), with VBN held as well. Splitting the follower's supply pin
+further put 0.22 on its drain and 0.02 on the deep n-well. VBN carried 21 to
+26 uV per mV and hardly mattered.
+
+Changes, in bias_ref and follower only:
+
+- bias_ref runs its core on an internal node, mirror_gate, and VBP is taken
+  from it through three res_high_po strips of W=0.35 L=50 (152 kohm at tt)
+  with 3.2 pF of MIM (40 x 40 um) from VBP to VDD. XMCOPY's gate moved to VBP.
+  The load units' V_SG now moves 10 to 11 uV per mV at 1 MHz.
+- The start-up device XMSTART pulls VBP instead of the mirror gate. On the
+  mirror gate it had to discharge the capacitor through the resistor against
+  the core, the reference kept collapsing and restarting, and startup at
+  slow_cold went from 19.4 to 30.6 us.
+- follower's drain goes through a cascode of two nfet_01v8_lvt fingers (W=10
+  L=0.5) in a second isolated p-well, body on its source. Its gate sits on VDD
+  through a pfet_01v8 in triode (W=0.42 L=20, about 0.7 Mohm) with 1.6 pF of
+  nfet gate to VSS. The follower's share at 1 MHz fell from 0.22 to 0.015 at
+  slow_cold. The follower keeps at least 0.43 V of V_DS at the top of the VG
+  swing at slow_cold.
+
+After the changes the shares at slow_cold and 1 MHz are 0.99 for bias_ref and
+loop_amp together, 0.13 for feedback, 0.015 for follower, 0.40 for pd_sink and
+0.30 for range_sense. VG moves 103 to 128 uV per mV at 1 MHz over the corners.
+
+Attempts, worst figure in % per mV at slow_cold, from ``signoff sim
+signoff/scarlet_cone.toml supply_rejection --corner slow_cold`` on scratch
+copies of the tree (the first three rows from a scratch ngspice deck of the
+same wiring):
+
+=============================================  =======  =============
+Design                                         Worst    Note
+=============================================  =======  =============
+1.8 pF from VBP to VDD, no resistor            0.88
+follower cascode alone                         1.23
+1.8 pF and the cascode                         0.78
+150 kohm, 1.8 pF, cascode                      0.50
+300 kohm, 1.8 pF, cascode                      0.43     noise +1.1%
+75 kohm, 3.2 pF, cascode                       0.43
+150 kohm, 3.2 pF, cascode                      0.38     kept (0.39)
+150 kohm, 5.0 pF, cascode                      0.35     2500 um2 MIM
+150 kohm, 3.2 pF, no cascode                   0.57
+=============================================  =======  =============
+
+The noise note is the resistor's share of the output noise power. A larger
+resistor gives more filtering for the same capacitor, but its thermal noise
+on VBP reaches the loop amplifier's input. At 152 kohm it takes 0.55% of the
+output noise power at tt and 0.61% at slow_cold. The cascode is needed
+because the loop amplifier's own share and feedback's leave too little room
+for the follower's drain at slow_cold. What is left at 1 MHz lies in
+loop_amp and feedback, which this work does not change.
+
+Costs, from the same runs as the table below: stability_l loses 0.9 degree
+at slow_cold (48.9 to 48.0), of which 0.75 comes from the cascode. The
+follower's drain current flows through the cascode's 1/g_m, so the drain
+moves against VG and the Miller effect on the follower's C_gd lands on VG.
+The startup row rises from 14.9 to 19.4 us to 18.4 to 24.6 us. After a change
+from range H to range L at 10 nA OUT now settles in 8.3 to 11.0 us instead of
+2.2 to 9.2 us. A scratch run at tt with the old bias_ref and the new follower settled
+in 2.2 us, so VBP's recovery through the filter after the load units switch
+is the likely cause. The change from L to H at 10 nA takes 28.7 us at
+slow_cold (28.0 before) against the 30 us allowed after a change of range.
+
+Bias-line noise
+~~~~~~~~~~~~~~~
+
+The noise bench writes each device's share of the output noise power
+(contributions.txt in the run folder). Before this work VBN's diode XMBN (W=4
+L=4 at 1 uA) took 8.3% at tt and 9.1% at slow_cold, nearly all flicker. Its
+gate noise sits on VBN and the follower's five sink units turn it into
+current on OUT. The sink units took 1.7 to 1.8% more.
+
+Attempts, noise row at tt and slow_cold in %, each with the VBP filter and the
+cascode above in place (0.1247 and 0.1315 with them alone). Commands: ``signoff
+sim signoff/scarlet_cone.toml noise --corner C`` and ``block_follower`` on
+scratch copies of the tree.
+
+==========================================  =======  =========  ==========================
+VBN diode, sink units                       tt       slow_cold  Note
+==========================================  =======  =========  ==========================
+one W=8 L=8 device, W=4 L=4 units           0.1212   0.1276     follower 3.77 uA, dropped
+one W=12 L=12 device, W=4 L=4 units         0.1204   0.1267     follower 3.67 uA, dropped
+2 x 2 of the W=4 L=4 unit, W=4 L=4 units    0.1207   0.1269     follower 5.23 uA
+3 x 3 of the unit, W=4 L=4 units            0.1200   0.1261
+2 x 2 of the unit, 2 x 2 sink units         0.1197   0.1258     kept, follower 4.98 uA
+3 x 3 of the unit, 2 x 2 sink units         0.1191   0.1251     follower 5.05 uA
+2 x 2, 2 x 2, VBN through 300 kohm, 3.2 pF  0.1210   0.1273     dropped
+2 x 2, 2 x 2, VBN through 1 Mohm, 3.2 pF    0.1237   0.1303     dropped
+==========================================  =======  =========  ==========================
+
+Follower currents are at tt (4.96 uA before), from block_follower for the
+single devices and the kept design and from a scratch deck for the others. A single long device does not keep the
+unit's threshold, so a W=8 L=8 diode lowered VBN by 15 mV and the follower's
+current by a quarter. Stacks of the unit itself keep it within 4 mV. Two in
+series and two in parallel have the unit's W/L at four times its area, and
+the sink units built the same way keep the mirror ratio. The 3 x 3 diode
+gains 0.0007% for five more units and a 1.2% ratio error, so it was not
+taken.
+
+An RC filter on VBN makes the noise worse. Below its corner the resistor adds
+4kTR on VBN, and a filter of 4 pF leaves kT/C of 32 uV rms, where the diode
+gave 12 uV at OUT (block_follower at tt). A corner low enough to remove the
+diode's flicker in the band would need a time constant of tens of
+milliseconds, far beyond what power-up allows.
+
+Noise row in %, before and after, with each block's share of the output noise
+power (loop_amp and feedback extracted):
+
+==========  ===============  ===========  ===========  ===========  ===========
+Corner      Noise            feedback     loop_amp     bias_ref     follower
+==========  ===============  ===========  ===========  ===========  ===========
+tt          0.1241 / 0.1197  58.4 / 62.8  27.0 / 29.1  12.5 / 7.3   2.0 / 0.8
+slow_cold   0.1309 / 0.1258  54.0 / 58.5  30.2 / 32.7  13.6 / 8.0   2.2 / 0.9
+slow_hot    0.1260 / 0.1223  55.9 / 59.3  29.8 / 31.6  12.6 / 8.4   1.8 / 0.8
+fast_cold   0.1256 / 0.1208  57.6 / 62.2  28.1 / 30.4  12.2 / 6.6   2.1 / 0.9
+fast_hot    0.1169 / 0.1133  63.9 / 68.2  23.0 / 24.5  11.3 / 6.6   1.8 / 0.8
+==========  ===============  ===========  ===========  ===========  ===========
+
+At slow_cold bias_ref's 8.0% is now the diode stack (2.5%), XMN1 (1.8%),
+XMREF (1.2%), XMCOPY (1.0%), the VBP filter (0.6%) and the rest of the core.
+The aim of 0.120% at every corner is met at tt only. The rest of the way lies
+in the loop amplifier's input units.
+
+Other figures
+~~~~~~~~~~~~~
+
+Every figure below comes from ``signoff sim signoff/scarlet_cone.toml BENCH
+--corner C --samples 0`` (with ``--at iph=1e-9`` and with ``--at iph=1e-8 --at
+range_h=1`` for powerup), loop_amp and feedback extracted, before / after.
+
+=====================================  ===========  ===========  ===========  ===========  ===========
+Figure                                 tt           slow_cold    slow_hot     fast_cold    fast_hot
+=====================================  ===========  ===========  ===========  ===========  ===========
+bandwidth (kHz)                        116.9/116.3  143.4/142.2  94.5/94.1    120.6/120.2  74.5/74.4
+stability_l (deg)                      58.0/57.5    48.9/48.0    59.6/59.1    62.9/62.6    78.4/78.5
+stability_h (deg)                      59.5/58.5    54.7/53.6    60.4/59.3    61.2/60.2    69.7/68.8
+overshoot_l_top (%)                    12.9/13.0    20.7/21.2    11.8/11.9    9.2/9.2      0.8/0.6
+overshoot_h_top (%)                    9.8/9.8      12.9/13.1    9.0/9.0      9.2/9.2      4.2/4.1
+startup (us)                           17.0/21.5    19.4/24.6    18.8/24.1    15.5/19.2    14.9/18.4
+powerup, 1 nA range L (us)             68.0/58.0    65.4/58.1    78.9/74.1    65.3/48.6    88.8/85.7
+powerup, 10 nA range H (us)            78.5/42.5    83.7/46.8    90.9/50.8    90.9/39.3    84.7/42.0
+range change L to H at 10 nA (us)      19.1/20.9    28.0/28.7    17.5/20.6    19.8/20.8    9.9/11.5
+other three range changes, worst (us)  4.6/9.4      4.5/9.8      8.7/11.0     5.1/8.3      9.2/8.6
+supply current (uA)                    19.10/19.10  15.57/15.57  18.53/18.53  20.93/20.93  24.81/24.82
+=====================================  ===========  ===========  ===========  ===========  ===========
+
+function stays within 70.5 to 92.6 mV per decade, and dc_sweep's slopes and
+conformity move by less than 0.2 mV/decade and 0.02 mV. The bottom overshoot
+rows stay below 1.3%. block_bias_ref still restarts after its forced stop
+(5.3 us at tt instead of 0.9 us), and block_follower gives a gain of 0.985
+(0.986 before) and 6.7 uV of sink and VBN noise at OUT instead of 13.5 uV. VBN
+sits 2.9 mV higher at tt. pd_sink's current rises from 190 to 200 nA
+(block_pd_sink at tt), and range_threshold at the five corners gives 47.3 to
+61.3 nA and 15.7 to 23.9 nA (45.7 to 57.9 and 15.2 to 22.5 before), inside
+their aims.
+model_agreement at tt is 0.72 mV.
+
 Runs outside CI
 ---------------
 
