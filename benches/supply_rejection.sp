@@ -6,18 +6,20 @@ scarlet_cone supply rejection as contrast per mV of VDD ripple
 * This wiring mirrors scarlet_cone_core in cells/scarlet_cone.spice, wire loads
 * included, except that each block draws from a supply of its own so that the
 * ripple can be applied to one block at a time.
-xbias vdd_bias 0 vbp vbn bias_ref
+xbias vdd_bias 0 vbp vbn vbp_sense vbn_sense bias_ref
 xamp vdd_amp 0 pd vg vbp range loop_amp
 xfb vdd_fb 0 pd vg range sense feedback
 xfol vdd_fol 0 vg out vbn follower
 xsink vdd_sink 0 pd vg vbn vbp sink_on pd_sink
-xsense vdd_sense 0 sense range vbn vbp above range_sense
+xsense vdd_sense 0 sense range vbn_sense vbp_sense above range_sense
 
 cwire_pd pd 0 20f
 cwire_vg vg 0 10f
 cwire_vg_sink vg 0 3f
 cwire_vbp vbp 0 15f
 cwire_vbn vbn 0 10f
+cwire_vbp_sense vbp_sense 0 10f
+cwire_vbn_sense vbn_sense 0 10f
 cwire_out out 0 10f
 cwire_sense sense 0 10f
 cwire_range range 0 10f

@@ -42,16 +42,17 @@ XMPU4 stack_4 VSS stack_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0
 XMPU5 stack_5 VSS stack_4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPU6 detect VSS stack_5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSENSE detect gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pair unit, trips near 0.1 uA of core current
-XMSTART VBP detect VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls VBP down, off once running
+XMSTART mirror_gate detect VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls the mirror gate down, off once running
 
 * VBP FILTER
 * The load units of the loop amplifier need VBP to follow VDD at high frequency.
 * The core's own node lags VDD above 100 kHz, so VBP is taken through about
 * 150 kohm and referred to VDD by 3.2 pF, which holds the load units' V_SG.
 * A larger resistor adds its thermal noise to the loop amplifier's input.
-* XMSTART pulls VBP rather than the mirror gate, so that the start-up also
-* discharges the capacitor. On the mirror gate it had to fight the current
-* through the filter, and the reference settled 11 us later at slow_cold.
+* XMSTART pulls the mirror gate, not VBP. Pulling the filtered node held VBP
+* low after the core had started, the load units drove VG high and pd_sink's
+* latch released with PD still 12 mV above its hold point. The start-up
+* settles about 6 us later this way.
 XRF1 mirror_gate filter_1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 XRF2 filter_1 filter_2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 XRF3 filter_2 VBP VSS sky130_fd_pr__res_high_po w=0.35 l=50
