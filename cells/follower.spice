@@ -4,39 +4,25 @@
 * Body is tied to OUT in an isolated p-well, which removes the body effect.
 * 80 um in eight fingers gives gm/Id near 22 at fast_hot and keeps V_GS low
 * enough for OUT to stay above 0.2 V down to VG = 0.55 V.
-XMF0 follower_drain VG OUT OUT sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMF1 follower_drain VG OUT OUT sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMF2 follower_drain VG OUT OUT sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMF3 follower_drain VG OUT OUT sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMF4 follower_drain VG OUT OUT sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMF5 follower_drain VG OUT OUT sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMF6 follower_drain VG OUT OUT sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMF7 follower_drain VG OUT OUT sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* CASCODE
-* The follower's drain on VDD coupled supply ripple into VG through its C_gd,
-* 0.22% contrast per mV at 1 MHz at slow_cold. The cascode holds the drain
-* still, and its gate sits on VDD through an RC of about 1 us. Body on its
-* own source in a second isolated p-well, so the drain keeps 0.43 V of V_DS
-* at the top of the VG swing at slow_cold.
-XMC0 VDD cascode_gate follower_drain follower_drain sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMC1 VDD cascode_gate follower_drain follower_drain sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMRF cascode_gate VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.7 Mohm in triode
-XMCF0 VSS cascode_gate VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.8 pF each
-XMCF1 VSS cascode_gate VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMF0 VDD VG OUT OUT sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMF1 VDD VG OUT OUT sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMF2 VDD VG OUT OUT sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMF3 VDD VG OUT OUT sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMF4 VDD VG OUT OUT sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMF5 VDD VG OUT OUT sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMF6 VDD VG OUT OUT sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMF7 VDD VG OUT OUT sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * WELL DIODES
 * Areas in um2 and perimeters in um, for a 15 x 13 um p-well around the
-* fingers and their tap ring and a 13 x 6 um p-well around the cascode,
-* both inside a 19 x 25 um deep n-well.
+* fingers and their tap ring inside a 19 x 17 um deep n-well.
 * ngspice divides the kit's 900e-12 ohm series resistance by the area in um2,
 * so a 195 um2 p-well diode would hang on OUT through 2e11 S and round-off
-* would leak microamps from OUT. Each bottom is therefore folded into the
+* would leak microamps from OUT. Its bottom is therefore folded into the
 * perimeter term (0.91 um per um2 matches the capacitance at 1.3 V reverse).
 * The substrate diode is safe as drawn because both its ends are rails.
 XDPW OUT VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=233
-XDPC follower_drain VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=109
-XDPS VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=475 perim=88
+XDPS VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=323 perim=72
 
 * SINK
 * five bias units for 5 uA, each two by two of W=4 L=4 like the VBN diode,
