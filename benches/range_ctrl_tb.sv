@@ -11,6 +11,8 @@ module range_ctrl_tb;
   localparam real PI = 3.141592653589793;
   localparam int  SHOWN = 12;            // failure messages printed
   localparam int  RANDOM_RUNS = 160;
+  localparam int  BLANK_AUTO = 4;        // clocks of valid low after the change up
+  localparam int  BLANK_LONG = 20;       // after reset, the change down and manual changes
 
   logic clk = 1'b0, rst_n = 1'b1, auto_en = 1'b0, range_in = 1'b0, sink_on = 1'b0;
   logic model_above = 1'b0, forced_above = 1'b0, use_model = 1'b1;
@@ -133,7 +135,7 @@ module range_ctrl_tb;
         seen = 4'b0000;
       if (alive == 2) begin
         restart_at = edge_number;
-        valid_from = edge_number + 16;
+        valid_from = edge_number + BLANK_LONG;
       end
     end
 
@@ -142,15 +144,15 @@ module range_ctrl_tb;
         restart_at = edge_number;
         if (seen[2] != expect_range) begin
           expect_range = seen[2];
-          valid_from = edge_number + 16;
+          valid_from = edge_number + BLANK_LONG;
         end
       end else if (seen[0] == expect_range)
         restart_at = edge_number;
       else if (edge_number - restart_at == (expect_range ? 1024 : 8)) begin
         expect_range = !expect_range;
         restart_at = edge_number;
-        if (valid_from < edge_number + (expect_range ? 4 : 16))
-          valid_from = edge_number + (expect_range ? 4 : 16);
+        if (valid_from < edge_number + (expect_range ? BLANK_AUTO : BLANK_LONG))
+          valid_from = edge_number + (expect_range ? BLANK_AUTO : BLANK_LONG);
       end
       expect_valid = edge_number >= valid_from && !seen[1];
     end
@@ -205,7 +207,7 @@ module range_ctrl_tb;
       fail("range does not follow range_in");
     else if (!between(changed_at - start, 1 * PERIOD, 3 * PERIOD))
       fail($sformatf("manual change after %0.1f us", (changed_at - start) / 1e3));
-    if (valid !== 1'b1 || valid_rose_at - changed_at != 16 * PERIOD)
+    if (valid !== 1'b1 || valid_rose_at - changed_at != BLANK_LONG * PERIOD)
       fail($sformatf("valid low for %0.1f us after a manual change",
                      (valid_rose_at - changed_at) / 1e3));
   endtask
@@ -298,7 +300,7 @@ module range_ctrl_tb;
       fail("no single change to range H on the way up");
     else if (!between(changed_at - crossed, RESPONSE + 9 * PERIOD, RESPONSE + 10 * PERIOD + STEP))
       fail($sformatf("attack %0.1f us after the light crossed 50 nA", (changed_at - crossed) / 1e3));
-    if (valid_rose_at - valid_fell_at != 4 * PERIOD || valid_fell_at != changed_at)
+    if (valid_rose_at - valid_fell_at != BLANK_AUTO * PERIOD || valid_fell_at != changed_at)
       fail("valid not low for 4 clocks after the change to range H");
 
     light_from = 80.0;
@@ -314,8 +316,8 @@ module range_ctrl_tb;
                      RESPONSE + 1026 * PERIOD + STEP))
       fail($sformatf("release %0.3f ms after the light crossed 17.64 nA",
                      (changed_at - crossed) / 1e6));
-    if (valid_rose_at - valid_fell_at != 16 * PERIOD || valid_fell_at != changed_at)
-      fail("valid not low for 16 clocks after the change to range L");
+    if (valid_rose_at - valid_fell_at != BLANK_LONG * PERIOD || valid_fell_at != changed_at)
+      fail("valid not low for the long blank after the change to range L");
 
     // RANDOM SEQUENCES
     // ABOVE driven directly, in runs that straddle both counts, with mode,

@@ -15,7 +15,7 @@ module range_ctrl (
   localparam int ATTACK = 8;       // samples of ABOVE high on range L
   localparam int RELEASE = 1024;   // samples of ABOVE low on range H
   localparam int BLANK_AUTO = 4;   // after the change up
-  localparam int BLANK_LONG = 16;  // after reset, manual changes and the change down
+  localparam int BLANK_LONG = 20;  // after reset, manual changes and the change down
 
   // RESET SYNCHRONISER
   logic [1:0] reset_sync;
@@ -82,8 +82,9 @@ module range_ctrl (
 
   // VALID BLANKING
   // The change down ends a 10 ms release and can fall at any light down to
-  // 1 nA, where OUT needs up to 100 us, so it takes the long blank. A new
-  // change never shortens a blank that is still running.
+  // 1 nA, where OUT needs up to 100 us, so it takes the long blank. A manual
+  // change to range H at 1 nA needs up to 170 us at slow_hot. A new change
+  // never shortens a blank that is still running.
   logic [4:0] blank, blank_left, blank_next;
 
   assign blank_left = (blank == 0) ? '0 : blank - 1'b1;

@@ -2,7 +2,7 @@
 
 set config signoff/crossings/crossings.toml
 set report doc/crossings.md
-set row_benches {function dc_sweep bandwidth overshoot stability noise supply startup}
+set row_benches {function dc_sweep bandwidth overshoot stability noise supply startup range_threshold above_kick supply_rejection}
 set block_benches {block_bias_ref block_loop_amp block_feedback block_follower block_pd_sink}
 
 # corner name, extra arguments, what it crosses
