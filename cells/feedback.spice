@@ -58,9 +58,9 @@ XPR1 VG CC_TOP CC_TOP CC_TOP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1
 XPR2 CC_TOP VG VG CC_TOP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * RANGE L LEAD
-* The same plate-node pattern on Mfb_L's gate. 52 fF puts its zero a decade
-* above the crossover at 100 nA, which buys 2.5 deg at slow_cold and costs 7%
-* of the bandwidth at 10 nA, where the same pole sits at kappa*g_s/C_l.
+* The same plate-node pattern on Mfb_L's gate. About 33 fF puts its zero
+* well above the crossover at 100 nA, which buys 1.6 deg at slow_cold and
+* costs 5% of the bandwidth at 10 nA, where the same pole sits at kappa*g_s/C_l.
 XCL CL_TOP PD sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCLP CL_TOP RANGE GATE_L VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPR3 VG CL_TOP CL_TOP CL_TOP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

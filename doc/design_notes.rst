@@ -806,16 +806,16 @@ Changes, in bias_ref and follower only:
   from it through three res_high_po strips of W=0.35 L=50 (152 kohm at tt)
   with 3.2 pF of MIM (40 x 40 um) from VBP to VDD. XMCOPY's gate moved to VBP.
   The load units' V_SG now moves 10 to 11 uV per mV at 1 MHz.
-- The start-up device XMSTART pulls VBP instead of the mirror gate. On the
-  mirror gate it had to discharge the capacitor through the resistor against
-  the core, the reference kept collapsing and restarting, and startup at
-  slow_cold went from 19.4 to 30.6 us.
+- The start-up device XMSTART pulled VBP instead of the mirror gate. On the
+  mirror gate startup at slow_cold went from 19.4 to 30.6 us. In the merged
+  design it pulls the mirror gate again (Power-up with the filtered VBP).
 - follower's drain goes through a cascode of two nfet_01v8_lvt fingers (W=10
   L=0.5) in a second isolated p-well, body on its source. Its gate sits on VDD
   through a pfet_01v8 in triode (W=0.42 L=20, about 0.7 Mohm) with 1.6 pF of
   nfet gate to VSS. The follower's share at 1 MHz fell from 0.22 to 0.015 at
   slow_cold. The follower keeps at least 0.43 V of V_DS at the top of the VG
-  swing at slow_cold.
+  swing at slow_cold. The merged design leaves the cascode out (Margins on
+  range L).
 
 After the changes the shares at slow_cold and 1 MHz are 0.99 for bias_ref and
 loop_amp together, 0.13 for feedback, 0.015 for follower, 0.40 for pd_sink and
@@ -952,6 +952,173 @@ sits 2.9 mV higher at tt. pd_sink's current rises from 190 to 200 nA
 61.3 nA and 15.7 to 23.9 nA (45.7 to 57.9 and 15.2 to 22.5 before), inside
 their aims.
 model_agreement at tt is 0.72 mV.
+
+Margins on range L (R27)
+------------------------
+
+Before this work stability_l was 48.9 deg and the noise row 0.131% at
+slow_cold, with loop_amp and feedback extracted. The aims are at least 50 deg
+and at most 0.120% at every corner, with room left for the blocks that are
+still on their schematics. The bandwidth at 10 nA was 74.5 kHz at fast_hot,
+25% above the 60 kHz stretch row, and that room pays for any lead on range L.
+Figures below come from ``signoff sim signoff/scarlet_cone.toml BENCH
+--corner C --samples 0``, worst corner named (sc slow_cold, fh fast_hot),
+with the views stated for each attempt.
+
+Attempts:
+
+1. A lead on range L on the plate-node pattern of range H: a MIM capacitor
+   C_l from a plate node CL_TOP to PD, joined to Mfb_L's gate by a PMOS switch
+   on range L and held near VG by two diode-connected PMOS on range H.
+   feedback from its schematic, loop_amp extracted. Each degree at slow_cold
+   costs about 2.2 kHz at fast_hot, because the same capacitance sets a pole
+   of the signal path at kappa*g_s/C_l.
+
+   ======================  =====  =====  =====  =====  =====  =====
+   C_l side (um)           1      5      6      7      8      10
+   ======================  =====  =====  =====  =====  =====  =====
+   stability_l, sc (deg)   49.5   52.1   53.1   54.4   55.7   58.6
+   bandwidth, fh (kHz)     74.7   69.0   66.8   64.2   61.5   55.9
+   ======================  =====  =====  =====  =====  =====  =====
+
+2. A wider range L unit in loop_amp (both blocks from their schematics,
+   C_l of 1 um). Unit 1 alone at W = 60, 80, 120 and 160 gave a noise row
+   of 0.1239, 0.1204, 0.1169 and 0.1151% at slow_cold, and stability_l rose
+   from 50.9 to 52.3 deg, since the input units' C_gd acts across the loop
+   like the lead. Two and three always-on units of the 40 um design gave
+   0.1203 and 0.1167%. Not kept: range L then runs its units at another
+   current density than range H, PD's hold point moves between the ranges,
+   and after a change from H to L at 100 nA PD sat 29 mV above its hold
+   point (2.7 mV before) and OUT took 10.6 us to settle (function, tt).
+3. Five units of W = 80 at L = 0.3, twice the area at the same W/L: the gain
+   rose and stability_l fell to 33.5 deg at slow_cold. Not kept.
+4. Kept: five units of W = 80 (eight 10 um fingers), so that every unit
+   carries 2 uA on either range, with C_l = 4 x 4 um (about 33 fF), both
+   drawn and extracted: stability_l 51.2 deg (sc), noise 0.1206% (sc),
+   bandwidth 63.2 kHz (fh), range change L to H at 10 nA at most 25.3 us.
+   With C_l = 5 x 5 um it was 52.2 deg and 61.5 kHz, which left the stretch
+   row only 2.5% of room.
+
+With the bias-line changes above (the VBN diode stack and the VBP filter) the
+noise row falls to 0.1149% at slow_cold. The follower cascode cost 0.4 deg of
+stability_l at slow_cold in the merged design (51.0 against 50.6 deg) and
+the supply rejection aim holds without it (0.40% per mV at slow_cold and 1
+MHz against 0.26%), so it was taken out again.
+
+Result of ``signoff run --release signoff/scarlet_cone.toml`` of this
+revision, loop_amp and feedback extracted:
+
+==========  ===========  =========  ===========  ==================
+Corner      stability_l  noise      bandwidth    supply rejection,
+            (deg)        (%)        (kHz)        worst (% per mV)
+==========  ===========  =========  ===========  ==================
+tt          59.7         0.1104     93.1         0.335
+slow_cold   51.0         0.1149     111.1        0.402
+slow_hot    60.7         0.1124     75.3         0.305
+fast_cold   63.8         0.1101     100.2        0.334
+fast_hot    79.7         0.1056     63.2         0.265
+==========  ===========  =========  ===========  ==================
+
+The supply rejection column comes from ``make psrr`` on the same revision.
+The worst point lies at 1 MHz at every corner.
+
+VG budget on range L
+~~~~~~~~~~~~~~~~~~~~
+
+block_loop_amp prints the amplifier's own capacitance on VG (``cvg_l_ff``,
+from its output pole with two loads, PD held), and block_feedback prints what
+feedback hangs on VG on range L with GATE_L, both gates behind it and CL_TOP
+included (``cvg_l_ff``, from the admittance at VG at 100 kHz with PD held)
+and the part of it that returns through PD (``cvg_pd_ff``, C_l and the gate
+to source capacitance, which act across the loop). Extracted, at tt and
+slow_cold:
+
+============================================  =========  =========
+Contributor                                   tt (fF)    sc (fF)
+============================================  =========  =========
+loop_amp, five units of W = 80                326        341
+loop_amp before, five units of W = 40         184        \-
+feedback, GATE_L and CL_TOP included          117        124
+of which across the loop, through PD          58         64
+top level, estimated routes and sink tap      13         13
+============================================  =========  =========
+
+The follower's gate and pd_sink's sense gate come from their schematics. An
+added 10 fF on VG costs 0.35 deg of stability_l at slow_cold and no
+bandwidth at 10 nA (a scratch run with the top level's VG route at 20 fF),
+so the 1.0 deg left above the aim covers about 28 fF more on VG for the
+drawing of the follower, pd_sink and the macro's routes. Capacitance between
+VG and PD costs bandwidth as well, about 0.1 kHz at fast_hot per fF (attempt
+1), so the macro must keep VG's route clear of PD.
+
+Power-up with the filtered VBP
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. With the VBP filter, XMSTART pulled VBP itself, and the 3.2 pF held
+VBP low for some microseconds after the core had started. The load units then
+drove VG up to 0.90 V at tt while PD was still 25 mV above its hold point,
+pd_sink's latch released on that overshoot, and the photocurrent alone had to
+discharge PD. At 1 nA OUT was still 19 mV low 200 us after the ramp, and the
+function bench read 97.3 mV for the first decade at tt (77.9 expected).
+
+Fix. XMSTART pulls the mirror gate, ahead of the filter. VBP then starts at
+VDD with the capacitor and follows the core through the filter, PD no longer
+rises above its hold point during the ramp (``make powerup``: at most 0.03 mV
+at every corner), and OUT is within 1 mV 82.5 to 99.2 us after the start of
+the ramp at 1 nA on range L and 37.7 to 52.5 us at 10 nA on range H. The
+start-up row reads 22.6 to 31.6 us against 50 us.
+
+Manual change to range H at 1 nA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. The first whole sign-off of this revision failed auto_valid at
+slow_hot: 160 us after a manual change to range H at 1 nA OUT was still
+1.02 mV from its settled course (0.69 mV in the previous revision). At 1 nA
+on range H the loop settles with kappa*g_s against the whole capacitance
+between VG and PD, which the wider input units and C_l raised.
+
+Fix. range_ctrl's long blank, after reset, the change down and manual
+changes, is 20 clocks (200 us) instead of 16. auto_range then reads at most
+0.48 mV at slow_hot, and range_ctrl_tb, with the blank as a parameter of its
+reference model, finds no failure. The flow gives 125 cells on a 64.2 x 64.2
+um die, with setup slack of 7997.6 and 7999.0 ns and hold slack of 0.836 and
+0.095 ns at the slow and fast Liberty corners (range_ctrl_flow, in the same
+run).
+
+CC_TOP after power-up (aim not met)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The function bench changes from range L to range H at 10 nA 900 us after
+power-up. In this revision OUT then settles within 1 mV in 17.1 to 26.5 us
+at four corners and in 31.8 us at slow_cold, against the 30 us aim.
+
+Cause. C_c's plate CC_TOP starts near ground and follows PD, not VG, when
+the reference starts: PD rises by 0.66 V and VG by about 1 V, so CC_TOP rests
+0.32 V below VG at slow_cold, where the hold barely conducts. When CC_TOP
+joins Mfb_H's gate it pulls VG down by 0.16 V, and the loop at 10 nA on range
+H takes 7 us a time constant to recover. Before the VBP filter the start-up
+drove VG up to the supply for a few microseconds, which lifted CC_TOP through
+the hold, and the figure was 28.0 us.
+
+Attempts, function bench at slow_cold (feedback from its schematic, loop_amp
+extracted), none taken:
+
+1. An nfet_01v8_lvt switch from VG to CC_TOP, closed while SINK_ON is high:
+   29.8 us. With VBP starting at VDD the latch no longer sets at power-up, so
+   SINK_ON rose to only 0.1 V, and the switch would add a port and a route to
+   a drawn block for a gain that rests on leakage.
+2. The CC_TOP hold in pfet_01v8_lvt: 18.7 us at slow_cold and 6.7 to 12.4 us
+   elsewhere, but the hold's conductance rose to 0.44 nS at fast_hot, and
+   while CC_TOP relaxes its current flows into PD. At 1 nA on range L OUT
+   then settled 251 us after the start of the power-up ramp at fast_hot
+   (aim 150 us), and the first decade read 83.6 mV instead of 87.0.
+3. XMSTART on VBP, as in the first cut of the VBP filter: the figure was
+   28.7 us, but pd_sink's latch released on VG's overshoot and at 1 nA OUT
+   was still 19 mV low 200 us after the ramp (Power-up with the filtered VBP).
+
+The item stands in signoff/pending. A plate node that starts at VG needs a
+signal that lasts until the loop has settled after power-up, which the
+power-down work brings (EN rising is a power-up).
 
 Runs outside CI
 ---------------

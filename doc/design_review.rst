@@ -12,7 +12,9 @@ files and the cards, with R18 and R19 then run on the trial circuit. R23 to
 R27 came from a review of the fourth revision (automatic range selection, the
 margins and the macro), calculated from the built circuit, its recorded runs
 and the kit's ss cards. R28 came from the first co-simulation of the front end
-with range_ctrl.
+with range_ctrl. R29 and R30 came from a review of the automatic-range
+landing, which read its cells, benches and configurations and ran CI and
+auto_range with the bias lines probed.
 
 The table keeps each finding, the case that fails, the fix, and the bench, row
 or run that covers it. Results come from ``signoff run
@@ -271,9 +273,14 @@ unless another command is named.
      - medium
      - One VG budget on range L, GATE_L included; a range-L lead on the
        plate-node pattern before the noise work.
-     - stability_l and noise at slow_cold on the extracted macro
-     - open: the margins come with the drawing of the remaining blocks; the
-       redrawn feedback adds 2.66 fF of wiring on GATE_L (13.34 fF extracted)
+     - stability_l and noise at every corner; block_loop_amp and
+       block_feedback print VG's capacitance on range L (``cvg_l_ff``,
+       ``cvg_pd_ff``); the macro's extraction
+     - margins reached with loop_amp and feedback extracted: stability_l
+       51.0 deg and noise 0.1149% at slow_cold (48.9 deg and 0.131% before),
+       with a 4 x 4 um lead on range L and input units of W = 80; the 10 nA
+       bandwidth is 63.2 kHz at fast_hot. Open until the macro is extracted,
+       with about 28 fF of VG left for its drawing
    * - R28
      - The automatic change down ends a 10.24 ms release and can fall at any
        light down to 1 nA, where OUT needs about 100 us after a change to
@@ -283,4 +290,31 @@ unless another command is named.
        change up, which happens above 30 nA, keeps 4 clocks.
      - auto_range, row auto_valid; range_ctrl_tb
      - closed: with 4 clocks OUT was 69.9 mV from its settled course when
-       valid rose at tt; with 16 clocks at most 0.69 mV at every corner
+       valid rose at tt; with 16 clocks at most 0.69 mV at every corner. The
+       wider input units and the range L lead slowed the manual change to
+       range H at 1 nA (1.02 mV at slow_hot), so the long blank is now 20
+       clocks
+   * - R29
+     - Every edge of ABOVE kicks OUT by 0.7 to 2.1 mV through VBN and VBP,
+       which range_sense shared with the follower's sink and the loop
+       amplifier's loads; an ADC sample can land on the kick.
+     - high
+     - range_sense runs on VBN_SENSE and VBP_SENSE, mirror legs of its own in
+       bias_ref, so nothing of its switching reaches a line of the signal
+       path.
+     - above_kick (row above_kick, at most 0.2 mV); range_threshold rows;
+       supply_current
+     - closed: at most 0.006 mV at every corner (1.6 to 2.4 mV before, on
+       ABOVE's rise on range L); thresholds 45.0 to 58.6 nA and 14.9 to
+       22.8 nA
+   * - R30
+     - pd_sink's latch node sink_on and its port SINK_ON are one net, because
+       SPICE names are case-insensitive, so the output inverter drives the
+       latch's own node and the logic's route loads the latch.
+     - medium
+     - The latch node is latch_on; no two nets of any cell differ only in
+       case.
+     - powerup (``make powerup``); auto_range; block_pd_sink
+     - closed: block_pd_sink unchanged at tt; OUT within 1 mV 82.5 to 99.2 us
+       after the start of the ramp at 1 nA and 37.7 to 52.5 us at 10 nA on
+       range H

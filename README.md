@@ -12,7 +12,7 @@ A subthreshold feedback nFET holds the photodiode node. Its gate is driven by an
                          ┌──────────┼───────────┐ABOVE │     │ SINK_ON
                          ▼          ▼           ▼      │     │
  photodiode ──► PD ──► loop_amp ──► VG ──► feedback ── SENSE ──► range_sense
-                ▲          ▲        │      (Mfb, Mrep, Cc)            ▲ VBN, VBP
+                ▲          ▲        │   (Mfb, Mrep, Cc, Cl)           ▲ VBN_SENSE, VBP_SENSE
                 │       VBP│        │        │ sources on PD          │
                 │      bias_ref ─ VBN ─► follower ──► OUT ──► 2 pF    │
                 │                                  pd_sink (PD, VG) ──┘ SINK_ON
@@ -46,20 +46,20 @@ The logic block range_ctrl (sky130_fd_sc_hd, 1.8 V):
 
 | Cell | Contents | View in sign-off |
 |---|---|---|
-| bias_ref | weak-inversion beta multiplier (nfet_01v8 pair 1:8, res_high_po), pfet_01v8 mirror, VBN branch, start-up leg that acts whenever the core current is low | schematic |
-| loop_amp | five nfet_01v8 input units (four 10 um fingers each) and ten pfet_01v8 load units on VBP; on range H four input units are switched in at their sources and eight load units at their drains | drawn, extracted |
-| feedback | Mfb_L and ten-unit Mfb_H selected by transmission gates in their gate paths, each with a sense replica of a fifth of its width on its gate (Mrep_L, two units for Mrep_H) whose drains leave on SENSE; 0.69 pF MIM lead capacitor from its own plate node to PD, joined to Mfb_H's gate on range H and held near VG by a picosiemens hold on range L | drawn, extracted |
-| follower | nfet_01v8_lvt source follower in an isolated p-well with its body on OUT, five-unit nfet_01v8 sink on VBN | schematic |
-| pd_sink | 140 to 280 nA nfet_01v8 sink on PD, mirrored from VBN and switched at its gate by a latch that sets while VG is near ground and releases once VG is back near its operating level; the latch state leaves on SINK_ON | schematic |
-| range_sense | the replica current from VDD through a diode-connected pfet_01v8_lvt pair in weak inversion, mirrored twice onto a node that a stack of nfet_01v8 units on VBN pulls down (ten units on range L, 21 on range H); ABOVE shorts a tenth of the stack out, so the node snaps from rail to rail, and leaves through a Schmitt inverter starved from VBP and VBN | schematic |
+| bias_ref | weak-inversion beta multiplier (nfet_01v8 pair 1:8, res_high_po), pfet_01v8 mirror, VBP taken from the mirror gate through 152 kohm of res_high_po with 3.2 pF of MIM to VDD, VBN branch with a two by two diode stack, start-up leg that acts whenever the core current is low; two mirror legs of their own give range_sense VBN_SENSE and VBP_SENSE | schematic |
+| loop_amp | five nfet_01v8 input units (eight 10 um fingers each) and ten pfet_01v8 load units on VBP; on range H four input units are switched in at their sources and eight load units at their drains, so every unit carries 2 uA on either range | drawn, extracted |
+| feedback | Mfb_L and ten-unit Mfb_H selected by transmission gates in their gate paths, each with a sense replica of a fifth of its width on its gate (Mrep_L, two units for Mrep_H) whose drains leave on SENSE; two MIM lead capacitors to PD on plate nodes of their own, 0.69 pF joined to Mfb_H's gate on range H and 33 fF joined to Mfb_L's gate on range L, each held near VG by a picosiemens hold while its range is idle | drawn, extracted |
+| follower | nfet_01v8_lvt source follower in an isolated p-well with its body on OUT, five-unit nfet_01v8 sink on VBN, each unit two by two of the VBN diode's unit | schematic |
+| pd_sink | 140 to 280 nA nfet_01v8 sink on PD, mirrored from VBN and switched at its gate by a latch that sets while VG is near ground and releases once VG is back near its operating level; the latch state leaves on SINK_ON through an inverter of its own | schematic |
+| range_sense | the replica current from VDD through a diode-connected pfet_01v8_lvt pair in weak inversion, mirrored twice onto a node that a stack of nfet_01v8 units on VBN_SENSE pulls down (ten units on range L, 21 on range H); ABOVE shorts a tenth of the stack out, so the node snaps from rail to rail, and leaves through a Schmitt inverter starved from VBP_SENSE and VBN_SENSE | schematic |
 
-The lead capacitor holds the phase margin at the top of range H, where the amplifier's gain of about 30 is twice what the loop can take without it. Range L does not see it, so its bandwidth at 10 nA stays above 60 kHz. A range change moves the capacitor's plate by tens of mV rather than by VG, and the load units are switched at their drains so that none of their stored charge reaches VG. After a change of range at 10 nA OUT is back within 1 mV in at most 30 us. After power-up the charge that the feedback transistor leaves on PD is removed by the sink in pd_sink, and OUT is within 1 mV of its final value at most 92 us after the start of a 20 us supply ramp, at 1 nA on range L and 10 nA on range H (`make powerup`).
+The large lead capacitor holds the phase margin at the top of range H, where the amplifier's gain of about 30 is twice what the loop can take without it. Range L has a lead of its own, 33 fF, which buys 1.6 degrees at the top of range L for 5% of the bandwidth at 10 nA, and the bandwidth stays above 60 kHz. A range change moves each capacitor's plate by tens of mV rather than by VG, and the load units are switched at their drains so that none of their stored charge reaches VG. After a change of range at 10 nA OUT is back within 1 mV in at most 26.5 us at four corners and 31.8 us at slow_cold, where power-up leaves the large capacitor's plate 0.32 V below VG (not met against the 30 us aim, see below). VBP reaches the load units through an RC filter referred to VDD, so that supply ripple does not reach VG through their V_SG. After power-up OUT is within 1 mV of its final value at most 99 us after the start of a 20 us supply ramp at 1 nA on range L, and 53 us at 10 nA on range H (`make powerup`). pd_sink clears any charge that the feedback transistor leaves on PD.
 
 ## Automatic range selection
 
-Each feedback transistor has a sense replica of a fifth of its width on its own gate, so SENSE carries a sixth of the photocurrent on either range and keeps doing so across a range change. range_sense compares that current with a reference from bias_ref that follows RANGE, so ABOVE is high above 50 nA on range L and above 18 nA on range H (at tt). On range L a high ABOVE means that the light has left the range upwards, and on range H a low ABOVE means that it has left downwards. When ABOVE changes it switches a tenth of the reference, which snaps the comparison node from rail to rail.
+Each feedback transistor has a sense replica of a fifth of its width on its own gate, so SENSE carries a sixth of the photocurrent on either range and keeps doing so across a range change. range_sense compares that current with a reference from bias_ref that follows RANGE, so ABOVE is high above 50 nA on range L and above 18 nA on range H (at tt). On range L a high ABOVE means that the light has left the range upwards, and on range H a low ABOVE means that it has left downwards. When ABOVE changes it switches a tenth of the reference, which snaps the comparison node from rail to rail. range_sense runs on bias lines of its own (VBN_SENSE, VBP_SENSE), so its switching does not reach the lines that bias the signal path.
 
-range_ctrl (rtl/range_ctrl.sv) samples ABOVE, SINK_ON and range_in through two flops each at 100 kHz. On range L it moves to range H after 8 high samples in a row. On range H it returns to range L only after ABOVE has stayed low for 1024 clocks (10.24 ms, longer than a lamp period at 100 and 120 Hz), and any high sample restarts that count, so flicker whose peaks reach the range L threshold holds range H. valid is low for 4 clocks after the change up, for 16 clocks after reset, after the change down and after a manual change, and while SINK_ON is high. The change down takes the long blank because it can fall at any light down to 1 nA, where OUT needs about 100 us. With auto_en low, range follows range_in. The ADC reads range together with OUT: on range H OUT sits about one decade's step below range L at the same light (table below).
+range_ctrl (rtl/range_ctrl.sv) samples ABOVE, SINK_ON and range_in through two flops each at 100 kHz. On range L it moves to range H after 8 high samples in a row. On range H it returns to range L only after ABOVE has stayed low for 1024 clocks (10.24 ms, longer than a lamp period at 100 and 120 Hz), and any high sample restarts that count, so flicker whose peaks reach the range L threshold holds range H. valid is low for 4 clocks after the change up, for 20 clocks after reset, after the change down and after a manual change, and while SINK_ON is high. The change down takes the long blank because it can fall at any light down to 1 nA, where OUT needs about 100 us, and a manual change to range H at 1 nA needs up to 170 us. With auto_en low, range follows range_in. The ADC reads range together with OUT: on range H OUT sits about one decade's step below range L at the same light (table below).
 
 ## Results
 
@@ -67,41 +67,63 @@ Every figure below was made by the run `signoff run --release signoff/scarlet_co
 
 | Row | Condition | Limit | tt | Worst of five corners |
 |---|---|---|---|---|
-| function_tt, function | OUT change per decade, both ranges, from power-up | 55 to 115 mV | 77.6 to 81.9 mV | 70.7 mV (slow_cold), 92.8 mV (slow_hot) |
-| slope_l / slope_h | best fit against ln(I) | 55 to 115 mV/decade | 79.4 / 79.7 | 72.5 (slow_cold), 90.3 (slow_hot) |
+| function_tt, function | OUT change per decade, both ranges, from power-up | 55 to 115 mV | 77.9 to 82.1 mV | 70.8 mV (slow_cold), 93.0 mV (slow_hot) |
+| slope_l / slope_h | best fit against ln(I) | 55 to 115 mV/decade | 79.6 / 79.9 | 72.7 (slow_cold), 90.6 (slow_hot) |
 | conformity_l / conformity_h | largest distance from the fit | at most 8 mV | 1.63 / 1.56 mV | 1.96 mV (fast_hot, range L) |
-| slope and conformity, 30 mismatch samples | tt, both ranges | as above | 79.35 to 79.67 mV/decade, at most 1.64 mV | |
-| bandwidth | 10 nA, range L, .ac | at least 20 kHz | 117 kHz | 74.5 kHz (fast_hot) |
-| overshoot_l_bottom / l_top | 1 to 1.1 nA / 90.9 to 100 nA, range L | at most 30% | 0% / 12.9% | 20.7% (slow_cold, l_top) |
-| overshoot_h_bottom / h_top | 10 to 11 nA / 909 nA to 1 uA, range H | at most 30% | 0.6% / 9.8% | 12.9% (slow_cold, h_top) |
-| stability_l / stability_h | 100 nA range L / 1 uA range H | at least 45 deg | 58.0 / 59.5 deg | 48.9 deg (slow_cold, l) |
-| noise | 10 Hz to 10 kHz, 10 nA, range L | at most 0.15% | 0.124% | 0.131% (slow_cold) |
-| supply_current | range H, 1 uA | at most 34 uA | 19.1 uA | tt only |
-| startup | 20 us supply ramp | at most 50 us | 17.0 us | 19.4 us (slow_cold) |
-| bandwidth_stretch | as bandwidth | at least 60 kHz | 117 kHz | 74.5 kHz (fast_hot), met |
-| noise_stretch | as noise | at most 0.08% | 0.124%, not met | 0.131% (slow_cold) |
-| model_agreement | Verilog-A model against transistors, both range sweeps | at most 5 mV | 0.73 mV | 0.91 mV (slow_cold) |
+| slope and conformity, 30 mismatch samples | tt, both ranges | as above | 79.58 to 79.90 mV/decade, at most 1.64 mV | |
+| bandwidth | 10 nA, range L, .ac | at least 20 kHz | 93.1 kHz | 63.2 kHz (fast_hot) |
+| overshoot_l_bottom / l_top | 1 to 1.1 nA / 90.9 to 100 nA, range L | at most 30% | 0% / 12.4% | 19.4% (slow_cold, l_top) |
+| overshoot_h_bottom / h_top | 10 to 11 nA / 909 nA to 1 uA, range H | at most 30% | 0.8% / 9.4% | 12.9% (slow_cold, h_top) |
+| stability_l / stability_h | 100 nA range L / 1 uA range H | at least 45 deg | 59.7 / 60.3 deg | 51.0 deg (slow_cold, l) |
+| noise | 10 Hz to 10 kHz, 10 nA, range L | at most 0.15% | 0.110% | 0.115% (slow_cold) |
+| supply_current | range H, 1 uA | at most 34 uA | 19.4 uA | tt only |
+| startup | 20 us supply ramp | at most 50 us | 26.7 us | 31.6 us (slow_cold) |
+| bandwidth_stretch | as bandwidth | at least 60 kHz | 93.1 kHz | 63.2 kHz (fast_hot), met |
+| noise_stretch | as noise | at most 0.08% | 0.110%, not met | 0.115% (slow_cold) |
+| model_agreement | Verilog-A model against transistors, both range sweeps | at most 5 mV | 0.72 mV | 0.90 mV (slow_cold) |
 
-The two stretch rows gate nothing. The noise stretch is out of reach because the feedback transistor alone gives 0.097% in the kit's noise model. The function bench also changes RANGE both ways at 10 nA and at 100 nA. At the five corners OUT settles within 1 mV in 9.9 to 28.0 us after a change from L to H at 10 nA and within 2.2 to 9.2 us after the other three changes, and PD leaves its hold point by at most 13.9 mV.
+The two stretch rows gate nothing. The noise stretch is out of reach because the feedback transistor alone gives 0.097% in the kit's noise model. The function bench also changes RANGE both ways at 10 nA and at 100 nA. At the five corners OUT settles within 1 mV in 17.1 to 31.8 us after a change from L to H at 10 nA and within 4.1 to 10.4 us after the other three changes, and PD leaves its hold point by at most 15.7 mV. The 31.8 us at slow_cold misses the aim of 30 us (below).
 
-The automatic range figures come from the same run, with the project's own rows. range_threshold sweeps the light through each threshold in 0.1% steps. auto_range runs the front end with range_ctrl's RTL in Icarus through d_cosim, its range output reaching RANGE through a sky130_fd_sc_hd__buf_2 as transistors. rst_n is released at the end of the supply ramp at 1 nA, the light rises to 1 uA at one decade a millisecond and falls back to rest at 1 nA, and then range H and range L are chosen by hand. The change up is read where RANGE rises, after the 8-sample attack. The change down is read where ABOVE last fell before RANGE did, 1024 clocks earlier.
+### Margins and supply rejection
+
+The two thinnest margins were bought back before the remaining blocks are drawn, with the aims of at least 50 degrees for stability_l and at most 0.120% for the noise row at every corner. The input units are twice as wide at the same current density, which takes the loop amplifier's flicker down, range L has its own small lead, and the VBN diode and the follower's sink units are built as two by two stacks of their unit. Figures from the same run, with loop_amp and feedback extracted. Supply rejection is the contrast that 1 mV of VDD ripple imitates at 10 nA on range L, OUT's ripple over OUT's change for 1% of photocurrent, from `make psrr` on the same revision. It is not a row, and its aim is at most 0.5% per mV at every frequency up to 1 MHz.
+
+| Figure | Aim | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| stability_l (deg) | at least 50 | 59.7 | 51.0 | 60.7 | 63.8 | 79.7 |
+| noise (%) | at most 0.120 | 0.110 | 0.115 | 0.112 | 0.110 | 0.106 |
+| bandwidth at 10 nA (kHz) | stretch row, at least 60 | 93.1 | 111.1 | 75.3 | 100.2 | 63.2 |
+| supply rejection at 100 Hz (% per mV) | at most 0.5 | 0.017 | 0.020 | 0.016 | 0.017 | 0.021 |
+| at 10 kHz | at most 0.5 | 0.017 | 0.022 | 0.018 | 0.017 | 0.030 |
+| at 100 kHz | at most 0.5 | 0.102 | 0.144 | 0.110 | 0.088 | 0.144 |
+| at 1 MHz, the worst point | at most 0.5 | 0.335 | 0.402 | 0.305 | 0.334 | 0.265 |
+
+Before this revision stability_l was 48.9 degrees and the noise row 0.131% at slow_cold, and 1 MHz of ripple gave 0.68 to 1.35% per mV. At 1 MHz the ripple reaches OUT through VG, once the loop gain has fallen: the load units' V_SG was the main path, and VBP now reaches them through 152 kohm with 3.2 pF to VDD. What is left lies in loop_amp's own supply and feedback. Every fF added on VG on range L costs about 0.035 degree at slow_cold, so the 1.0 degree left above the aim covers about 28 fF more on VG for the drawing of the remaining blocks (doc/design_notes.rst, VG budget on range L).
+
+### Automatic range selection
+
+The automatic range figures come from the same run, with the project's own rows. range_threshold sweeps the light through each threshold in 0.1% steps. auto_range runs the front end with range_ctrl's RTL in Icarus through d_cosim, its range output reaching RANGE through a sky130_fd_sc_hd__buf_2 as transistors. rst_n is released at the end of the supply ramp at 1 nA, the light rises to 1 uA at one decade a millisecond and falls back to rest at 1 nA, and then range H and range L are chosen by hand. The change up is read where RANGE rises, after the 8-sample attack. The change down is read where ABOVE last fell before RANGE did, 1024 clocks earlier. above_kick steps the light 20% past each threshold and back on both ranges and reads OUT's largest distance from its course during 20 us about each of the four edges of ABOVE.
 
 | Figure | Row, limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| L to H threshold (nA) | threshold_up, 10 to 100 | 50.3 | 45.7 | 49.1 | 53.3 | 57.9 |
-| H to L threshold (nA) | threshold_down, 10 to 100 | 18.2 | 15.2 | 16.6 | 20.9 | 22.5 |
-| change up in auto_range (nA) | auto_change_up, 30 to 90 | 72.9 | 66.5 | 72.9 | 74.6 | 81.8 |
-| change down in auto_range (nA) | auto_change_down, 10 to 30 | 16.3 | 13.5 | 14.7 | 19.0 | 20.4 |
+| L to H threshold (nA) | threshold_up, 10 to 100 | 50.0 | 45.0 | 50.0 | 51.9 | 58.5 |
+| H to L threshold (nA) | threshold_down, 10 to 100 | 18.1 | 14.9 | 16.9 | 20.4 | 22.7 |
+| change up in auto_range (nA) | auto_change_up, 30 to 90 | 72.9 | 66.5 | 74.6 | 72.9 | 83.7 |
+| change down in auto_range (nA) | auto_change_down, 10 to 30 | 16.2 | 13.2 | 14.9 | 18.4 | 20.6 |
 | automatic changes | auto_changes, exactly 2 | 2 | 2 | 2 | 2 | 2 |
-| OUT from its settled course when valid rises (mV) | auto_valid, at most 1 | 0.27 | 0.14 | 0.69 | 0.13 | 0.57 |
-| OUT on range L minus range H at 10 nA (mV) | none | 78.6 | 72.0 | 89.9 | 71.2 | 89.9 |
-| OUT on range L minus range H at 100 nA (mV) | none | 82.6 | 75.9 | 93.9 | 75.1 | 93.9 |
+| OUT from its settled course when valid rises (mV) | auto_valid, at most 1 | 0.19 | 0.11 | 0.48 | 0.08 | 0.40 |
+| OUT's largest kick at an edge of ABOVE (mV) | above_kick, at most 0.2 | 0.002 | 0.001 | 0.001 | 0.005 | 0.006 |
+| OUT on range L minus range H at 10 nA (mV) | none | 78.9 | 72.2 | 90.1 | 71.5 | 90.3 |
+| OUT on range L minus range H at 100 nA (mV) | none | 82.8 | 76.1 | 94.2 | 75.4 | 94.3 |
 
-valid is low for 172.5 us after rst_n is released (two clocks of reset synchroniser and 16 of blank), for 40 us after the change up and for 160 us after the change down and each manual change, at every corner. Over 30 mismatch samples at tt the thresholds stay within 40.4 to 59.0 nA and 16.1 to 20.7 nA at 3 sigma (sigma over mean 6.2% and 4.1%). range_sense draws at most 0.19 uA at any light level (limit 2.5 uA), each replica keeps at least 0.41 V of V_DS at slow_cold at the top of its range (limit 0.3 V), and ABOVE follows a step of 20% past either threshold in 27 to 55 us with one change. The range offsets come from the function bench's range changes. range_ctrl_tb runs the RTL against its own reference model through ramps, manual changes, SINK_ON, resets, random sequences and 100 and 120 Hz flicker of 30% and 50% about 18, 35 and 50 nA for 200 ms from either range, with no failure and at most one change under flicker.
+Before range_sense had bias lines of its own, ABOVE's edges moved OUT by 0.6 to 2.4 mV (above_kick on the revision before, design notes). valid is low for 212.5 us after rst_n is released (two clocks of reset synchroniser and 20 of blank), for 40 us after the change up and for 200 us after the change down and each manual change, at every corner. Over 30 mismatch samples at tt the thresholds stay within 41.1 to 60.0 nA and 15.9 to 20.8 nA at 3 sigma (sigma over mean 6.2% and 4.4%). range_sense draws at most 0.19 uA at any light level (limit 2.5 uA), each replica keeps at least 0.43 V of V_DS at slow_cold at the top of its range (limit 0.3 V), and ABOVE follows a step of 20% past either threshold in 27 to 57 us with one change. The range offsets come from the function bench's range changes. range_ctrl_tb runs the RTL against its own reference model through ramps, manual changes, SINK_ON, resets, random sequences and 100 and 120 Hz flicker of 30% and 50% about 18, 35 and 50 nA for 200 ms from either range, with no failure and at most one change under flicker.
 
-Not met: each replica's share of the photocurrent should stay within 2% of its value at the bottom of its range (an aim, printed as a stretch row). It moves 1.0 to 3.0% over range L and 3.8 to 4.1% over range H, because the sense diode lowers SENSE by about 0.26 V over a range and the replicas' drain-induced barrier lowering follows. The thresholds still stay inside their aims, since the comparison is made at one current on each range. The attempts are in doc/design_notes.rst (Replica share over the range).
+### Not met
 
-range_ctrl is hardened by the kit's OpenROAD flow (`make flow`, sky130hd): 117 cells on a 63.3 x 63.3 um die. With a 5% derate the worst setup slack is 7997.6 ns at the ss 1.60 V 100 C corner and 7999.0 ns at the ff 1.95 V -40 C corner, and the worst hold slack is 0.806 ns and 0.097 ns. The kit's KLayout deck finds no DRC marker and check_antennas no violation (bench range_ctrl_flow).
+- Each replica's share of the photocurrent should stay within 2% of its value at the bottom of its range (an aim, printed as a stretch row). It moves 1.0 to 2.9% over range L and 3.7 to 4.0% over range H, because the sense diode lowers SENSE by about 0.26 V over a range and the replicas' drain-induced barrier lowering follows. The thresholds still stay inside their aims, since the comparison is made at one current on each range. The attempts are in doc/design_notes.rst (Replica share over the range).
+- After the function bench's change from range L to range H at 10 nA, 900 us after power-up, OUT settles within 1 mV in 31.8 us at slow_cold against the aim of 30 us (17.1 to 26.5 us at the other corners). Power-up leaves C_c's plate 0.32 V below VG, and three attempts to bring it to VG are recorded in doc/design_notes.rst (CC_TOP after power-up).
+
+range_ctrl is hardened by the kit's OpenROAD flow (`make flow`, sky130hd): 125 cells on a 64.2 x 64.2 um die. With a 5% derate the worst setup slack is 7997.6 ns at the ss 1.60 V 100 C corner and 7999.0 ns at the ff 1.95 V -40 C corner, and the worst hold slack is 0.836 ns and 0.095 ns. The kit's KLayout deck finds no DRC marker and check_antennas no violation (bench range_ctrl_flow).
 
 ![range_ctrl layout](doc/range_ctrl_layout.png)
 
@@ -109,8 +131,10 @@ The drawn blocks have configurations of their own, each with one row that the wh
 
 | Block | Row | Limit | Result | Area |
 |---|---|---|---|---|
-| loop_amp | gain at 1 kHz, both ranges | 20 to 40 | 23.9 (fast_hot) to 31.8 (slow_cold) | 87.8 x 22.9 um |
+| loop_amp | gain at 1 kHz, both ranges | 20 to 40 | 24.2 (fast_hot) to 31.4 (slow_cold) | 87.8 x 22.9 um |
 | feedback | range L gate law, distance from the fit against ln(I), 1 to 100 nA | at most 2.5 mV | 1.63 to 1.78 mV | 88.0 x 18.9 um |
+
+block_loop_amp and block_feedback also print what each block hangs on VG on range L (`cvg_l_ff`): 326 fF for loop_amp and 117 fF for feedback at tt, extracted, of which 58 fF of feedback's acts across the loop through PD. The VG budget is kept in doc/design_notes.rst (VG budget on range L).
 
 Both pass DRC (the kit's KLayout deck and Magic's full rules) and LVS. Items that are not met or not built yet are listed in signoff/pending, which CI prints.
 
@@ -133,8 +157,8 @@ The project needs the `signoff` command. Only a last line of SIGNOFF PASS is sig
 Set-up commands:
 
 ```
+make main     # builds the drawn blocks, then every row bench on the whole IP at tt, printing its figures
 make layout   # both drawn blocks, from layout/*.tcl into build/layout/
-make main     # every row bench on the whole IP at tt, printing its figures
 make test     # tcltest suite of the measurement code
 make model    # the Verilog-A model, compiled by OpenVAF into build/model/
 make logic    # range_ctrl and its testbench, compiled by Icarus into build/logic/
@@ -142,7 +166,7 @@ make flow     # range_ctrl through the kit's OpenROAD flow into build/flow/
 make range_ctrl_tb  # range_ctrl's self-checking testbench
 ```
 
-`make signoff` runs the sign-off of the whole IP. `.ci/run` builds the layouts and range_ctrl, runs the flow and the tests and then every configuration in signoff/; a whole run on a clean clone with an empty HOME took 26 min 25 s of wall time on 8 cores, most of it auto_range's 16 ms transients. `make char`, `make blocks` and `make powerup` run the single-device, block and power-up benches at every corner. `make datasheet` remakes the datasheet's plots and tables. `make crossings` runs every row and block bench at the supply crossings (ff at 1.62 V and ss at 1.98 V, at 0 C and 70 C) and with the passives against the transistors, and writes doc/crossings.md, which comes from the revision before the sense replicas and range_sense and was not rerun for this one. `make rangeheld` changes range after the lead capacitor's plate has rested for half a second on range L.
+`make signoff` builds the layouts and the logic and runs the sign-off of the whole IP. `.ci/run` builds the layouts and range_ctrl, runs the flow and the tests and then every configuration in signoff/; a whole run on a clean clone with an empty HOME took CI_WALL of wall time on 8 cores, most of it auto_range's 16 ms transients. `make char`, `make blocks`, `make powerup` and `make psrr` run the single-device, block, power-up and supply rejection benches at every corner. `make datasheet` remakes the datasheet's plots and tables. `make crossings` runs every row and block bench, range_threshold, above_kick and supply_rejection at the supply crossings (ff at 1.62 V and ss at 1.98 V, at 0 C and 70 C) and with the passives against the transistors, and writes doc/crossings.md; it was rerun for this revision. `make rangeheld` changes range after the lead capacitor's plate has rested for half a second on range L.
 
 ## Repository
 
@@ -152,7 +176,7 @@ make range_ctrl_tb  # range_ctrl's self-checking testbench
 | rtl/ | range_ctrl in SystemVerilog |
 | flow/range_ctrl/ | the OpenROAD flow's configuration, SDC and post-tree repair script for range_ctrl |
 | layout/ | Magic Tcl scripts that draw loop_amp and feedback from the kit's device generators |
-| benches/ | plain ngspice decks, one a row bench, plus device, block, power-up, range-change, threshold, co-simulation and datasheet benches; range_ctrl's Icarus testbench; benches/model/ holds the model bench's decks |
+| benches/ | plain ngspice decks, one a row bench, plus device, block, power-up, range-change, threshold, ABOVE kick, supply rejection, co-simulation and datasheet benches; range_ctrl's Icarus testbench; benches/model/ holds the model bench's decks |
 | models/ | the Verilog-A model of the whole IP |
 | tools/logfit.tcl | least-squares fit of OUT against ln(I), run after dc_sweep and block_feedback |
 | tools/model_bench.tcl, modelfit.tcl | the model bench and its fitting code |
