@@ -1146,11 +1146,18 @@ fast_hot       207 mV           17.3 mV     9.2 mV      13.1 us
 Crossings
 ~~~~~~~~~
 
-``make crossings`` ran every row bench and block bench, without mismatch, at
-ff with 1.62 V and ss with 1.98 V at 0 C and 70 C, and at ss 1.62 V 0 C with
-low resistors and capacitors and ff 1.98 V 70 C with high ones, with loop_amp
-and feedback extracted. Every binding row is met at all six (doc/crossings.md).
-The noise stretch is missed there as everywhere (0.119 to 0.132%). The loop
-amplifier's gain stays within 23.7 to 32.0 and feedback's gate law within 1.84
-mV of its fit. pd_sink leaks at most 1.47 pA when off (ff at 1.62 V and 70 C).
-The run of this revision, with pd_sink, took about 12 minutes.
+``make crossings`` ran every row bench and block bench, range_threshold,
+above_kick and supply_rejection, without mismatch, at ff with 1.62 V and ss
+with 1.98 V at 0 C and 70 C, and at ss 1.62 V 0 C with low resistors and
+capacitors and ff 1.98 V 70 C with high ones, with loop_amp and feedback
+extracted (doc/crossings.md, this revision, 26 minutes). Every binding row
+and every project row that gates is met at all six. stability_l is at least
+51.9 deg and the noise row at most 0.114%, the bandwidth at 10 nA at least
+61.8 kHz, the thresholds lie within 45.4 to 58.1 nA and 15.3 to 22.2 nA,
+ABOVE's edges move OUT by at most 0.0064 mV, and the worst supply rejection
+is 0.39% per mV at 1 MHz. The loop amplifier's gain stays within 23.8 to
+31.6 and feedback's gate law within 1.78 mV of its fit. pd_sink leaks at
+most 1.47 pA when off (ff at 1.62 V and 70 C). The noise stretch and the
+replica share aims are missed there as at the corners, and the change from
+range L to range H at 10 nA settles in 15.9 to 31.6 us, over the 30 us aim
+at ss with 1.98 V and 0 C, as at slow_cold.
