@@ -166,7 +166,7 @@ make flow     # range_ctrl through the kit's OpenROAD flow into build/flow/
 make range_ctrl_tb  # range_ctrl's self-checking testbench
 ```
 
-`make signoff` builds the layouts and the logic and runs the sign-off of the whole IP. `.ci/run` builds the layouts and range_ctrl, runs the flow and the tests and then every configuration in signoff/; a whole run on a clean clone with an empty HOME took CI_WALL of wall time on 8 cores, most of it auto_range's 16 ms transients. `make char`, `make blocks`, `make powerup` and `make psrr` run the single-device, block, power-up and supply rejection benches at every corner. `make datasheet` remakes the datasheet's plots and tables. `make crossings` runs every row and block bench, range_threshold, above_kick and supply_rejection at the supply crossings (ff at 1.62 V and ss at 1.98 V, at 0 C and 70 C) and with the passives against the transistors, and writes doc/crossings.md; it was rerun for this revision. `make rangeheld` changes range after the lead capacitor's plate has rested for half a second on range L.
+`make signoff` builds the layouts and the logic and runs the sign-off of the whole IP. `.ci/run` builds the layouts and range_ctrl, runs the flow and the tests and then every configuration in signoff/; a whole run on a clean clone with an empty HOME took 16 min 56 s of wall time and 92 min of CPU time on 8 cores, most of it auto_range's 16 ms transients. `make char`, `make blocks`, `make powerup` and `make psrr` run the single-device, block, power-up and supply rejection benches at every corner. `make datasheet` remakes the datasheet's plots and tables. `make crossings` runs every row and block bench, range_threshold, above_kick and supply_rejection at the supply crossings (ff at 1.62 V and ss at 1.98 V, at 0 C and 70 C) and with the passives against the transistors, and writes doc/crossings.md; it was rerun for this revision. `make rangeheld` changes range after the lead capacitor's plate has rested for half a second on range L.
 
 ## Repository
 
