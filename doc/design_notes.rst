@@ -780,7 +780,10 @@ fast_cold   0.018 / 0.024   0.018 / 0.024   0.142 / 0.105   0.956 / 0.313   0.95
 fast_hot    0.022 / 0.025   0.030 / 0.032   0.171 / 0.160   0.679 / 0.268   0.679 (1 MHz) / 0.268
 ==========  ==============  ==============  ==============  ==============  ==========================
 
-After the changes every worst figure lies at 1 MHz. Below 10 kHz the loop
+The "after" figures are those of the design with the follower cascode below,
+which the merged design leaves out; its figures are in the table of Margins
+on range L (0.27 to 0.40% per mV at 1 MHz). After the changes every worst
+figure lies at 1 MHz. Below 10 kHz the loop
 holds VG and the ripple stays 15 times under the aim. The low-frequency
 figure rose by a third, nearly all of it in the follower's share (0.034 to
 0.040 at tt). Below the corner of the cascode's gate filter the drain still
