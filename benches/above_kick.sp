@@ -3,7 +3,8 @@ scarlet_cone OUT disturbed by the edges of ABOVE
 .options method=gear
 .include cells/scarlet_cone.spice
 .include benches/frontend.spice
-.save v(out) v(above) @m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8[id]
+.include benches/reference.spice
+.save v(out) v(above) v(xdut.xcore.xbias.source_k) v(ref_strip)
 
 * SUPPLY AND RANGE
 vsupply vdd_in 0 {vdd}
@@ -116,7 +117,8 @@ foreach range 0 1
   end
 
   * half the lowest expected reference (0.81 uA at slow_cold) marks a dead bias
-  let iref_ua = 1e6 * abs(@m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8[id][length(time) - 1])
+  let iref_sense = v(xdut.xcore.xbias.source_k) / (4 * v(ref_strip) / 1u)
+  let iref_ua = 1e6 * abs(iref_sense[length(time) - 1])
   echo "iref_ua = $&iref_ua"
   if iref_ua gt 0.4
     echo "kick_{$name}_{$first}_mv = $kick_0"

@@ -2,6 +2,7 @@ scarlet_cone bandwidth for photocurrent modulation
 .param range_h=0 iph=1e-8 vdd=1.8
 .include cells/scarlet_cone.spice
 .include benches/frontend.spice
+.include benches/reference.spice
 
 * SUPPLY AND RANGE
 vsupply vdd_in 0 {vdd}
@@ -14,7 +15,8 @@ iphoto pd 0 dc {iph} ac {iph}
 
 .control
 op
-let iref_ua = abs(@m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let iref_sense = v(xdut.xcore.xbias.source_k) / (4 * v(ref_strip) / 1u)
+let iref_ua = abs(iref_sense) * 1e6
 let out_v = v(out)
 echo "iref_ua = $&iref_ua"
 echo "out_v = $&out_v"

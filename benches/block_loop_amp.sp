@@ -4,6 +4,7 @@ loop_amp block bench: gain, output pole, headroom and input noise on both ranges
 .param vg_above_pd=0.5
 .options sparse
 .include cells/bias_ref.spice
+.include benches/reference.spice
 
 * Every amplifier copy has its own supply, bias_ref and servo, so no copy disturbs another.
 * The bias_ref instances share a supply of their own, which keeps them out of the amplifier
@@ -86,7 +87,8 @@ Vin_hi pd_hi hold_hi dc 0 ac 1
 
 .control
 op
-let iref = abs(@m.xbias_l.xmref.msky130_fd_pr__pfet_01v8[id])
+let strip = v(ref_strip) / 1u
+let iref = v(xbias_l.source_k) / (4 * strip)
 let ibias_ua = iref*1e6
 let vg_l = v(vg_l)
 let vg_h = v(vg_h)
@@ -96,8 +98,8 @@ let idd_l_ua = -i(vdd_l)*1e6
 let idd_h_ua = -i(vdd_h)*1e6
 let vg_low = v(vg_lo)
 let vg_high = v(vg_hi)
-let load_low_pct = 100*(-i(vdd_lo)/(2*abs(@m.xbias_lo.xmref.msky130_fd_pr__pfet_01v8[id]))-1)
-let load_high_pct = 100*(-i(vdd_hi)/(10*abs(@m.xbias_hi.xmref.msky130_fd_pr__pfet_01v8[id]))-1)
+let load_low_pct = 100*(-i(vdd_lo)/(2*v(xbias_lo.source_k)/(4*strip))-1)
+let load_high_pct = 100*(-i(vdd_hi)/(10*v(xbias_hi.source_k)/(4*strip))-1)
 echo "ibias_ua = $&ibias_ua"
 echo "vg_l = $&vg_l"
 echo "vg_h = $&vg_h"

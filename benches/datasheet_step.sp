@@ -5,7 +5,8 @@ scarlet_cone response to 10 percent photocurrent steps, for the datasheet
 .options reltol=1e-5 method=gear
 .include cells/scarlet_cone.spice
 .include benches/frontend.spice
-.save v(out) @m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8[id]
+.include benches/reference.spice
+.save v(out) v(xdut.xcore.xbias.source_k) v(ref_strip)
 
 * SUPPLY AND RANGE
 vsupply vdd_in 0 {vdd}
@@ -20,7 +21,8 @@ iphoto pd 0 pwl(0 {iph} {edge} {iph} {edge + 10n} {1.1 * iph} {2 * edge} {1.1 * 
 let stop = 3 * edge
 let step = edge / 4000
 tran $&step $&stop
-let iref_ua = abs(@m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8[id][length(time) - 1]) * 1e6
+let iref_sense = v(xdut.xcore.xbias.source_k) / (4 * v(ref_strip) / 1u)
+let iref_ua = abs(iref_sense[length(time) - 1]) * 1e6
 let edge_us = edge * 1e6
 echo "iref_ua = $&iref_ua"
 echo "edge_us = $&edge_us"

@@ -3,7 +3,8 @@ scarlet_cone log law, photocurrent swept over one range
 .csparam range_h=range_h
 .include cells/scarlet_cone.spice
 .include benches/frontend.spice
-.save v(out) v(pd) v(xdut.xcore.vg) v(vdd) v(decade) @m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8[id]
+.include benches/reference.spice
+.save v(out) v(pd) v(xdut.xcore.vg) v(vdd) v(decade) v(xdut.xcore.xbias.source_k) v(ref_strip)
 
 * SUPPLY AND RANGE
 vsupply vdd_in 0 {vdd}
@@ -20,7 +21,8 @@ set wr_singlescale
 dc vdecade 0 2 0.05
 
 * the reference must be alive over the whole sweep
-let iref = abs(@m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8[id])
+let iref_sense = v(xdut.xcore.xbias.source_k) / (4 * v(ref_strip) / 1u)
+let iref = abs(iref_sense)
 let iref_ua = iref[0] * 1e6
 let iref_min_ua = vecmin(iref) * 1e6
 echo "iref_ua = $&iref_ua"

@@ -2,7 +2,8 @@ scarlet_cone whole front end from power-up over both ranges
 .param range_h=0 iph=1e-8 vdd=1.8
 .include cells/scarlet_cone.spice
 .include benches/frontend.spice
-.save v(out) v(pd) v(xdut.xcore.vg) i(vsupply) @m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8[id]
+.include benches/reference.spice
+.save v(out) v(pd) v(xdut.xcore.vg) i(vsupply) v(xdut.xcore.xbias.source_k) v(ref_strip)
 
 * SUPPLY, a 20 us ramp
 vsupply vdd_in 0 pwl(0 0 20u {vdd})
@@ -52,7 +53,8 @@ echo "repeat_l_mv = $&repeat_l_mv"
 * Each window ends at the next change. OUT's final value and PD's hold point
 * are the means of its last 10 us. A settling time inside that last stretch
 * means OUT was still moving, so it prints as not settled.
-let iref = abs(@m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8[id])
+let iref_sense = v(xdut.xcore.xbias.source_k) / (4 * v(ref_strip) / 1u)
+let iref = abs(iref_sense)
 compose starts values 900u 1150u 1250u 1450u
 compose ends values 1000u 1250u 1350u 1600u
 let k = 0

@@ -4,6 +4,7 @@ scarlet_cone contrast noise, photodiode shot noise excluded
 .options sparse
 .include cells/scarlet_cone.spice
 .include benches/frontend.spice
+.include benches/reference.spice
 
 * SUPPLY AND RANGE
 vsupply vdd_in 0 {vdd}
@@ -16,7 +17,8 @@ iphoto pd 0 dc {iph} ac 1
 
 .control
 op
-let iref_ua = abs(@m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let iref_sense = v(xdut.xcore.xbias.source_k) / (4 * v(ref_strip) / 1u)
+let iref_ua = abs(iref_sense) * 1e6
 echo "iref_ua = $&iref_ua"
 
 * input-referred noise power, integrated over the band, as rms contrast

@@ -5,7 +5,7 @@ scarlet_cone overshoot for 10 percent photocurrent steps
 .options reltol=1e-5 method=gear
 .include cells/scarlet_cone.spice
 .include benches/frontend.spice
-.save v(out) v(check) @m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8[id]
+.save v(out) v(check) i(vsupply)
 
 * SUPPLY AND RANGE
 vsupply vdd_in 0 {vdd}
@@ -26,8 +26,6 @@ ccheck check 0 1n
 let stop = 3 * edge
 let step = edge / 4000
 tran $&step $&stop
-let iref_ua = abs(@m.xdut.xcore.xbias.xmref.msky130_fd_pr__pfet_01v8[id][length(time) - 1]) * 1e6
-echo "iref_ua = $&iref_ua"
 
 * settled levels from the last 20 % of each window
 let before_start = 0.8 * edge
@@ -41,6 +39,9 @@ meas tran high avg v(out) from=$&rise_settle to=$&fall_start
 meas tran low avg v(out) from=$&fall_settle to=$&fall_end
 meas tran peak max v(out) from=$&rise_start to=$&fall_start
 meas tran trough min v(out) from=$&fall_start to=$&fall_end
+meas tran idd avg i(vsupply) from=$&fall_settle to=$&fall_end
+let idd_ua = -1e6 * idd
+echo "idd_ua = $&idd_ua"
 let step_up_mv = 1000 * (high - base)
 let step_down_mv = 1000 * (high - low)
 let over_rise = 100 * (peak - high) / (high - base)
@@ -58,8 +59,9 @@ let check_fall = 100 * (check_low - check_trough) / (check_high - check_low)
 echo "check_rise_pct = $&check_rise"
 echo "check_fall_pct = $&check_fall"
 
-* half the lowest expected reference (0.81 uA at slow_cold) marks a dead bias
-if iref_ua > 0.4
+* The macro's configuration simulates the whole IP flat, with no bias_ref node
+* to probe. The front end draws about 10 uA on range L, and under 3 uA the bias is dead.
+if idd_ua > 3
   echo "overshoot_pct = $&over_rise"
   echo "overshoot_pct = $&over_fall"
 else

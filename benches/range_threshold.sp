@@ -2,17 +2,23 @@ scarlet_cone range thresholds, range_sense supply current and sense replicas
 .param vdd=1.8
 .options method=gear
 .include cells/scarlet_cone.spice
-.include benches/frontend.spice
-.save v(dark) v(above) v(sink_on) v(xdut.xcore.xsense.above_b) v(pd) v(xdut.xcore.sense)
-+ @m.xdut.xcore.xsense.xinvp.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xcore.xsense.xmd1.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xcore.xsense.xmd2.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xcore.xsense.xmm1.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xcore.xsense.xmm2.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xcore.xsense.xmm3.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xcore.xsense.xmm4.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xcore.xsense.xmsp.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xcore.xsense.xoutp.msky130_fd_pr__pfet_01v8[id]
+.save v(dark) v(above) v(sink_on) v(xdut.xsense.above_b) v(pd) v(sense) i(vsense_supply) i(vreplica)
+
+* DEVICE UNDER TEST
+* The front end of frontend.spice, with the top level's core in place of
+* scarlet_cone, so that range_sense's supply and the replicas' current each
+* pass a 0 V source.
+xdut vdd 0 pd pd range out above sink_on vdd_sense sense sense_rep scarlet_cone_core
+vsense_supply vdd vdd_sense 0
+vreplica sense sense_rep 0
+xabove_in above 0 0 vdd vdd above_logic sky130_fd_sc_hd__buf_1
+xsink_on_in sink_on 0 0 vdd vdd sink_on_logic sky130_fd_sc_hd__buf_1
+cwire_above above 0 20f
+cwire_sink_on sink_on 0 20f
+cpd pd 0 10p
+bdark pd 0 i = 20p * pow(2, (temper - 70) / 10)
+xload0 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xload1 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * SUPPLY AND RANGE
 vsupply vdd_in 0 {vdd}
@@ -33,8 +39,8 @@ let vhigh = @vsupply[dc]
 let vmid = vhigh / 2
 set vmid = $&vmid
 
-* Every device of range_sense that draws from VDD, the sense diode included
-set sense_idd = "abs(@m.xdut.xcore.xsense.xinvp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xcore.xsense.xmd1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xsense.xmd2.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xsense.xmm1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xsense.xmm2.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xsense.xmm3.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xsense.xmm4.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xsense.xmsp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xcore.xsense.xoutp.msky130_fd_pr__pfet_01v8[id])"
+* range_sense draws from VDD through its own source, the sense diode included
+set sense_idd = "abs(i(vsense_supply))"
 
 * THRESHOLD SEARCH
 * A DC sweep restarts from scratch wherever Newton fails, and inside the
@@ -191,14 +197,14 @@ end
 * REPLICAS OVER EACH RANGE
 * V_DS of the selected replica at the top of its range, and its share of the
 * current that the selected feedback pair carries, against the share at the
-* bottom of the range. The replica current is read in the sense diode, and the
-* pair carries the photocurrent and the dark current, so no device of
+* bottom of the range. The replica current is read in the 0 V source on its way
+* from range_sense's SENSE, and the pair carries the photocurrent and the dark current, so no device of
 * feedback is probed and the bench runs on its layout too. Range L runs 1 to 100 nA, range H 10 nA to 1 uA.
 * Where the sweep crosses a threshold, a DC point can come to rest at the
 * Schmitt's unstable balance, with its output between the rails and the
 * output inverter conducting. No circuit can stay there, so such points are
 * left out of the supply current and counted.
-set replica = "(abs(@m.xdut.xcore.xsense.xmd1.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xdut.xcore.xsense.xmd2.msky130_fd_pr__pfet_01v8_lvt[id]))"
+set replica = "abs(i(vreplica))"
 foreach range 0 1
   if $range eq 0
     alter vrange dc = 0
@@ -214,10 +220,10 @@ foreach range 0 1
     set name = h
   end
   let points = length(share)
-  let vds = v(xdut.xcore.sense)[$&points - 1] - v(pd)[$&points - 1]
+  let vds = v(sense)[$&points - 1] - v(pd)[$&points - 1]
   let share_bottom = share[0]
   let share_change_pct = 100 * vecmax(abs(share / share_bottom - 1))
-  let schmitt = v(xdut.xcore.xsense.above_b)
+  let schmitt = v(xdut.xsense.above_b)
   let settled = (schmitt lt 0.1 * $vmid) or (schmitt gt 1.9 * $vmid)
   let unsettled = points - floor(mean(settled) * points + 0.5)
   let idd_ua = 1e6 * vecmax(settled * ($sense_idd))

@@ -1,12 +1,13 @@
 scarlet_cone loop gain, broken at the loop amplifier's input
 .param range_h=0 iph=1e-7 vdd=1.8
 .include cells/scarlet_cone.spice
+.include benches/reference.spice
 
 * LOOP BREAK
 * The top level's own core, with the amplifier's input on a port of its own. A
 * series source there sees the photodiode node as its source and a gate as its
 * load, so one injection reads the loop gain without loading error.
-xdut vdd 0 pd pd_amp range out above sink_on scarlet_cone_core
+xdut vdd 0 pd pd_amp range out above sink_on vdd sense sense scarlet_cone_core
 xabove_in above 0 0 vdd vdd above_logic sky130_fd_sc_hd__buf_1
 xsink_on_in sink_on 0 0 vdd vdd sink_on_logic sky130_fd_sc_hd__buf_1
 cwire_above above 0 20f
@@ -30,7 +31,7 @@ rrange range_in range 1k
 
 .control
 op
-let iref_ua = abs(@m.xdut.xbias.xmref.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let iref_ua = 1e6 * v(xdut.xbias.source_k) / (4 * v(ref_strip) / 1u)
 echo "iref_ua = $&iref_ua"
 
 ac dec 50 10 1g

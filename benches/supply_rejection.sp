@@ -1,6 +1,7 @@
 scarlet_cone supply rejection as contrast per mV of VDD ripple
 .param range_h=0 iph=1e-8 vdd=1.8
 .options sparse
+.include benches/reference.spice
 
 * CORE
 * This wiring mirrors scarlet_cone_core in cells/scarlet_cone.spice, wire loads
@@ -51,7 +52,7 @@ xload1 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .control
 op
-let iref_ua = abs(@m.xbias.xmref.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let iref_ua = 1e6 * v(xbias.source_k) / (4 * v(ref_strip) / 1u)
 let out_v = v(out)
 echo "iref_ua = $&iref_ua"
 echo "out_v = $&out_v"

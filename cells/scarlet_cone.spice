@@ -1,17 +1,18 @@
 .subckt scarlet_cone VDD VSS PD RANGE OUT ABOVE SINK_ON
-xcore VDD VSS PD PD RANGE OUT ABOVE SINK_ON scarlet_cone_core
+xcore VDD VSS PD PD RANGE OUT ABOVE SINK_ON VDD SENSE SENSE scarlet_cone_core
 .ends scarlet_cone
 
-* The loop amplifier's input is a port of its own, so that the stability bench
-* can break the loop there with this very wiring.
-.subckt scarlet_cone_core VDD VSS PD PD_AMP RANGE OUT ABOVE SINK_ON
+* The loop amplifier's input, range_sense's supply and the replicas' drains are
+* ports of their own, so that the stability and threshold benches can break the
+* loop and read range_sense's currents with this very wiring.
+.subckt scarlet_cone_core VDD VSS PD PD_AMP RANGE OUT ABOVE SINK_ON VDD_SENSE SENSE SENSE_REP
 
 xbias VDD VSS VBP VBN VBP_SENSE VBN_SENSE bias_ref
 xamp VDD VSS PD_AMP VG VBP RANGE loop_amp
-xfb VDD VSS PD VG RANGE SENSE feedback
+xfb VDD VSS PD VG RANGE SENSE_REP feedback
 xfol VDD VSS VG OUT VBN follower
 xsink VDD VSS PD VG VBN VBP SINK_ON pd_sink
-xsense VDD VSS SENSE RANGE VBN_SENSE VBP_SENSE ABOVE range_sense
+xsense VDD_SENSE VSS SENSE RANGE VBN_SENSE VBP_SENSE ABOVE range_sense
 
 * ESTIMATED WIRE LOADS
 * Routes between the blocks only; each drawn block's own wiring is in its extraction.
