@@ -2,7 +2,7 @@ CONFIG := signoff/scarlet_cone.toml
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 ROW_BENCHES := function dc_sweep bandwidth overshoot stability noise supply startup
 CHAR_BENCHES := char_feedback char_noise
-BLOCK_BENCHES := block_bias_ref block_loop_amp block_feedback block_follower block_pd_sink
+BLOCK_BENCHES := block_bias_ref block_loop_amp block_feedback block_follower block_pd_sink block_range_sense
 
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
