@@ -56,7 +56,12 @@ XMSTART mirror_gate detect VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 
 XRF1 mirror_gate filter_1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 XRF2 filter_1 filter_2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 XRF3 filter_2 VBP VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XCVBP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ bottom plate on VDD
+* Four 20 x 20 um plates, the area of one 40 x 40, because the kit's MIM
+* generator stops at 30 um. Bottom plates on VDD.
+XCVBP1 VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCVBP2 VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCVBP3 VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCVBP4 VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * RANGE_SENSE BIAS
 * range_sense switches the loads on these two lines, so they are kept apart
