@@ -69,7 +69,14 @@ cases:
 	tclsh tests/cases/make_cases.tcl
 
 # drawn blocks, from their Magic scripts
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/own/follower.spice
+
+# the follower's extraction with its well diodes, which Magic's deck lacks
+build/own/%.spice: build/layout/%.gds cells/%.spice tools/well_diodes.tcl
+	@mkdir -p build/own
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) tools/well_diodes.tcl $* $< cells/$*.spice $@ < /dev/null > build/own/$*.log 2>&1
+	@test -s $@ || { echo "well_diodes: $@ was not written, see build/own/$*.log" >&2; exit 1; }
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
