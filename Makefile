@@ -8,6 +8,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := bias_ref loop_amp feedback follower pd_sink range_sense
+BLOCK_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 FLOW_HOME ?= /opt/orfs/flow
 FLOW_WORK := $(CURDIR)/build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/range_ctrl/base
@@ -69,7 +70,11 @@ cases:
 	tclsh tests/cases/make_cases.tcl
 
 # drawn blocks, from their Magic scripts
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/own/follower.spice
+layout: $(BLOCK_GDS) build/layout/scarlet_cone.gds build/own/follower.spice build/own/scarlet_cone.spice
+
+# the macro places the blocks' GDS and writes its LEF beside its own
+build/layout/scarlet_cone.gds: $(BLOCK_GDS)
+build/layout/scarlet_cone.lef: build/layout/scarlet_cone.gds
 
 # the follower's extraction with its well diodes, which Magic's deck lacks
 build/own/%.spice: build/layout/%.gds cells/%.spice tools/well_diodes.tcl
@@ -77,6 +82,12 @@ build/own/%.spice: build/layout/%.gds cells/%.spice tools/well_diodes.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) tools/well_diodes.tcl $* $< cells/$*.spice $@ < /dev/null > build/own/$*.log 2>&1
 	@test -s $@ || { echo "well_diodes: $@ was not written, see build/own/$*.log" >&2; exit 1; }
+
+build/own/scarlet_cone.spice: build/layout/scarlet_cone.gds cells/scarlet_cone_macro.spice tools/well_diodes.tcl
+	@mkdir -p build/own
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) tools/well_diodes.tcl scarlet_cone $< cells/scarlet_cone_macro.spice $@ < /dev/null > build/own/scarlet_cone.log 2>&1
+	@test -s $@ || { echo "well_diodes: $@ was not written, see build/own/scarlet_cone.log" >&2; exit 1; }
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout

@@ -14,16 +14,15 @@ xfol vdd_fol 0 vg out vbn follower
 xsink vdd_sink 0 pd vg vbn vbp sink_on pd_sink
 xsense vdd_sense 0 sense range vbn_sense vbp_sense above range_sense
 
-cwire_pd pd 0 20f
-cwire_vg vg 0 10f
-cwire_vg_sink vg 0 3f
-cwire_vbp vbp 0 15f
-cwire_vbn vbn 0 10f
-cwire_vbp_sense vbp_sense 0 10f
-cwire_vbn_sense vbn_sense 0 10f
-cwire_out out 0 10f
-cwire_sense sense 0 10f
-cwire_range range 0 10f
+cwire_pd pd 0 10f
+cwire_vg vg 0 7f
+cwire_vbp vbp 0 30f
+cwire_vbn vbn 0 50f
+cwire_vbp_sense vbp_sense 0 16f
+cwire_vbn_sense vbn_sense 0 5f
+cwire_out out 0 3f
+cwire_sense sense 0 20f
+cwire_range range 0 21f
 
 * BLOCK SUPPLIES
 vbias vdd_bias 0 dc {vdd} ac 1m

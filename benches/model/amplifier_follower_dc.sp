@@ -7,6 +7,11 @@ model bench: loop_amp trip voltage and follower transfer against VG
 * SUPPLY AND BIAS
 * The blocks take only gates from bias_ref, so one reference serves them all.
 vdd vdd 0 {vdd}
+* The reference current is read on the core's four source strips (bias_ref's
+* node source_k), since the drawn block's devices have no names to probe; one
+* more strip of the same size, fed 1 uA, gives this corner's strip resistance.
+iref_strip 0 ref_strip 1u
+xref_strip ref_strip 0 0 sky130_fd_pr__res_high_po w=0.69 l=37
 xbias vdd 0 vbp vbn vbp_sense vbn_sense bias_ref
 vrange_l range_src_l 0 0
 rrange_l range_src_l range_l 10k
@@ -27,7 +32,7 @@ iextra out_load 0 1u
 .control
 set wr_singlescale
 op
-let iref_ua = abs(@m.xbias.xmref.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let iref_ua = 1e6 * v(xbias.source_k) / (4 * v(ref_strip) / 1u)
 echo "iref_ua = $&iref_ua"
 
 * COARSE SWEEP, THEN 0.25 MV STEPS WHERE VG IS BETWEEN 0.3 V AND VDD - 0.2 V

@@ -8,6 +8,11 @@ model bench: transconductances and capacitances at each range's operating point
 * Every copy has a bias_ref of its own, so that no copy's AC reaches another
 * through VBP's or VBN's gate capacitance.
 vdd vdd 0 {vdd}
+* The reference current is read on the core's four source strips (bias_ref's
+* node source_k), since the drawn block's devices have no names to probe; one
+* more strip of the same size, fed 1 uA, gives this corner's strip resistance.
+iref_strip 0 ref_strip 1u
+xref_strip ref_strip 0 0 sky130_fd_pr__res_high_po w=0.69 l=37
 vrange_l range_src_l 0 0
 rrange_l range_src_l range_l 10k
 vrange_h range_src_h 0 {vdd}
@@ -67,7 +72,7 @@ xload1 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .control
 op
-let iref_ua = abs(@m.xbias_l.xmref.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let iref_ua = 1e6 * v(xbias_l.source_k) / (4 * v(ref_strip) / 1u)
 echo "iref_ua = $&iref_ua"
 
 * Real parts at 1 kHz, capacitances from the imaginary parts at 100 kHz
