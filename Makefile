@@ -104,7 +104,7 @@ build/model/scarlet_cone.osdi: models/scarlet_cone.va
 
 # layout pictures for the datasheet
 pictures: layout doc/range_ctrl_layout.png
-	@for cell in $(LAYOUT_CELLS); do \
+	@for cell in $(LAYOUT_CELLS) scarlet_cone; do \
 		$(PYTHON_EXE) tools/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
 	done
 

@@ -77,6 +77,8 @@ end
 * The stop is a little above 1 MHz so that the sweep keeps its 1 MHz point.
 ac dec 20 100 1.001meg
 let contrast = mag(v(out)) / $per_pct
+set wr_singlescale
+wrdata supply_rejection.txt contrast
 let psrr_100hz = contrast[0]
 let psrr_10khz = contrast[40]
 let psrr_100khz = contrast[60]

@@ -1054,6 +1054,96 @@ drawing of the follower, pd_sink and the macro's routes. Capacitance between
 VG and PD costs bandwidth as well, about 0.1 kHz at fast_hot per fF (attempt
 1), so the macro must keep VG's route clear of PD.
 
+Every block drawn, and the macro
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+bias_ref, follower, pd_sink and range_sense are drawn by layout/*.tcl, each
+with a configuration of its own (signoff/bias_ref.toml and the rest), and the
+macro (layout/scarlet_cone.tcl) places all six. What the drawing took, from
+the block configurations' runs and ``signoff run --release
+signoff/scarlet_cone.toml`` of the macro's revision, every block extracted:
+
+- bias_ref: the 3.2 pF VBP filter is four 20 x 20 um MIM plates. Extraction
+  puts 205 fF of wiring on VBP, where the filter makes it harmless, 36 fF on
+  VBN and 63 fF on the mirror gate. The reference current is 0.81 to 1.31 uA
+  over the corners (row reference_current, 0.75 to 1.40 uA), and the start-up
+  row is 22.1 to 30.5 us (22.6 to 31.6 us before).
+- follower: the eight fingers in an isolated p-well over deep n-well. Its
+  wiring adds 8.5 fF on VG, of which OUT's swing bootstraps all but about
+  4 fF, and 41 fF on OUT. Magic's sky130 deck extracts no device for the
+  p-well to deep n-well junction and gives the deep n-well to substrate
+  junction only under the photodiode marker, so LVS cannot match the
+  schematic's two well diodes. tools/well_diodes.tcl adds both to Magic's
+  extraction, sized from Magic's own well nodes (111.52 um2 by 42.92 um and
+  159.97 um2 by 51.16 um, the schematic's figures), and every bench
+  simulates that netlist; signoff/pending keeps the LVS item open with the
+  reason. The gain row is 0.984 to 0.988 (0.97 to 1.0).
+- pd_sink: 0.55 fF on VG, and a leakage into PD when off of 0.54 to 1.47 pA
+  (row leakage, at most 10 pA).
+- range_sense: range L's trip current is 5.72 to 9.08 nA on its block bench
+  (row threshold_l, 5.5 to 9.4 nA). With range_sense drawn ABOVE follows a
+  20% step in 43.8 to 83.2 us (27 to 57 us on its schematic, limit 100 us),
+  its supply current reaches 0.27 uA at fast_hot (0.19 uA before) and the
+  thresholds move by at most 0.1 nA.
+- The benches' standard cells (the logic inputs on ABOVE and SINK_ON and
+  the RANGE buffer) are simulated from the kit's own layout, extracted, so
+  that no cell of a row bench is on its schematic.
+
+Margins with every block extracted, from the same run, against the aims of
+the margins work:
+
+=============================  =========  ======  =========  ========  =========  ========
+Figure                         Aim        tt      slow_cold  slow_hot  fast_cold  fast_hot
+=============================  =========  ======  =========  ========  =========  ========
+stability_l (deg)              >= 50      59.67   50.98      60.66     63.85      79.77
+noise (%)                      <= 0.120   0.1104  0.1149     0.1123    0.1101     0.1056
+above_kick (mV)                <= 0.2     0.0043  0.0034     0.0032    0.0059     0.0089
+=============================  =========  ======  =========  ========  =========  ========
+
+Against the run with only loop_amp and feedback drawn, stability_l lost
+0.02 deg at slow_cold and the noise row did not move in its third digit.
+The 28 fF of VG left for the drawing was used for about 14 fF: 8.5 fF of
+the follower's wiring, 0.55 fF of pd_sink's and 5.4 fF of the macro's
+routes.
+
+The macro places the blocks in three columns: bias_ref mirrored so that its
+ports face range_sense, range_sense upside down so that SENSE meets the
+route from feedback under the core, and the core as feedback, loop_amp and a
+row of the follower (turned half round) and pd_sink. feedback's PD bus and
+loop_amp's input strip face each other across a 1.65 um gap and are joined
+there, and one metal4 spine carries VG from feedback's VG track through
+loop_amp's VG strip to pd_sink's gate, with a 15 um metal1 stub to the
+follower's. RANGE reaches loop_amp from its left and feedback from below,
+and ABOVE leaves range_sense at the top edge, so neither crosses PD or VG.
+Bias lines cross RANGE, ABOVE, OUT and SINK_ON at right angles on other
+metals, and RANGE crosses ABOVE once, above range_sense. The extracted
+routes between the blocks are PD 7.9 fF, VG 5.4, VBP 24.4, VBN 41.7,
+VBP_SENSE 12.6, VBN_SENSE 3.9, OUT 2.4, SENSE 15.8 and RANGE 16.6 (the net's
+total less the blocks' own, from the macro's extraction), and the top level's
+estimated loads were raised or lowered to these, rounded up by a quarter.
+
+On the whole extracted macro overshoot_l_top is 12.22, 19.26, 11.69, 9.22
+and 1.21% at tt, slow_cold, slow_hot, fast_cold and fast_hot (``signoff run
+signoff/scarlet_cone_macro.toml``), against 12.34, 19.39, 11.80, 9.34 and
+1.25% with the estimated routes.
+
+Failures on the way, each found by the macro's DRC or LVS:
+
+- Deep n-well too close to n-well. Cause: the first floorplan put the
+  follower's deep n-well 2.3 um above loop_amp's load n-well and 2.2 um from
+  pd_sink's, against 4.5 um (nwell.7). Fix: the follower moved up and left to
+  4.5 um from both, which lengthened the VG stub to the follower by about 5 um.
+- Metal3 beside a MIM capacitor. Cause: RANGE's route under feedback ran
+  1.08 um from its large capacitor's bottom plate (capm.2b, 1.2 um), and VBN's
+  metal3 run to pd_sink passed 0.6 um from pd_sink's capacitor (capm.11,
+  1.34 um). Fix: RANGE's run lowered by 0.9 um, VBN's run on metal4.
+- Metal3 pads under the minimum area in via stacks (met3.6). Fix: a metal3
+  or metal4 pad between two vias is grown to 0.5 x 0.5 um.
+- pd_sink's VBP tapped where its VBP metal does not reach. Cause: the tap
+  was placed from the bounding box of the port's metal, which is L-shaped;
+  LVS found one net more in the layout than in the schematic. Fix: the tap
+  sits on the port's own metal1.
+
 Power-up with the filtered VBP
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1153,7 +1243,8 @@ Crossings
 above_kick and supply_rejection, without mismatch, at ff with 1.62 V and ss
 with 1.98 V at 0 C and 70 C, and at ss 1.62 V 0 C with low resistors and
 capacitors and ff 1.98 V 70 C with high ones, with loop_amp and feedback
-extracted (doc/crossings.md, this revision, 26 minutes). Every binding row
+extracted (doc/crossings.md, the revision before the other four blocks were
+drawn, 26 minutes; not rerun on the macro's revision). Every binding row
 and every project row that gates is met at all six. stability_l is at least
 51.9 deg and the noise row at most 0.114%, the bandwidth at 10 nA at least
 61.8 kHz, the thresholds lie within 45.4 to 58.1 nA and 15.3 to 22.2 nA,

@@ -18,9 +18,9 @@ auto_range with the bias lines probed.
 
 The table keeps each finding, the case that fails, the fix, and the bench, row
 or run that covers it. Results come from ``signoff run
-signoff/scarlet_cone.toml`` of this revision, at the five corners, with
-loop_amp and feedback extracted and the other blocks on the schematic,
-unless another command is named.
+signoff/scarlet_cone.toml`` of the revision in which each finding was
+closed, at the five corners; from the macro's revision on, every block is
+extracted. Another command is named where one was used.
 
 .. list-table::
    :header-rows: 1
@@ -276,11 +276,17 @@ unless another command is named.
      - stability_l and noise at every corner; block_loop_amp and
        block_feedback print VG's capacitance on range L (``cvg_l_ff``,
        ``cvg_pd_ff``); the macro's extraction
-     - margins reached with loop_amp and feedback extracted: stability_l
-       51.0 deg and noise 0.1149% at slow_cold (48.9 deg and 0.131% before),
-       with a 4 x 4 um lead on range L and input units of W = 80; the 10 nA
-       bandwidth is 63.2 kHz at fast_hot. Open until the macro is extracted,
-       with about 28 fF of VG left for its drawing
+     - closed: with every block drawn and extracted and the route loads
+       taken from the macro's extraction, stability_l is 50.98 deg and the
+       noise row 0.1149% at slow_cold, the worst corners, against the aims
+       of 50 deg and 0.120% (48.9 deg and 0.131% before the margins work),
+       and the 10 nA bandwidth is 63.2 kHz at fast_hot (``signoff run
+       --release signoff/scarlet_cone.toml`` of the macro's revision). The
+       drawn follower, pd_sink and the macro's routes add about 14 fF to VG
+       of the 28 fF left for them. On the whole extracted macro
+       overshoot_l_top, the row that VG's wiring moves most, is 19.26% at
+       slow_cold against 19.39% with the estimated routes (``signoff run
+       signoff/scarlet_cone_macro.toml``)
    * - R28
      - The automatic change down ends a 10.24 ms release and can fall at any
        light down to 1 nA, where OUT needs about 100 us after a change to

@@ -660,6 +660,46 @@ proc datasheet::noise {} {
     plot noise_spectrum $notes [dict create columns [llength $shown]]
 }
 
+# SUPPLY REJECTION
+
+# The contrast that 1 mV of ripple on every block's supply imitates, at 10 nA
+# on range L, from 100 Hz to 1 MHz at the five corners.
+proc datasheet::supply {} {
+    variable work
+    variable corners
+    set columns {}
+    set commands {}
+    foreach corner $corners {
+        set run [signoff_sim supply_rejection $corner extracted]
+        set kept [file join $work runs supply_rejection_$corner]
+        keep $run {supply_rejection.txt run.log} $kept
+        modelfit::check_reference [file join $kept run.log]
+        set rows [read_exact [file join $kept supply_rejection.txt] 2 81]
+        if {abs([lindex $rows 0 0] - 100) > 1e-6 || abs([lindex $rows end 0] / 1e6 - 1) > 1e-3} {
+            error "supply rejection at $corner does not run from 100 Hz to 1 MHz"
+        }
+        set printed [modelfit::read_figures [file join $kept run.log] {psrr_1mhz_pct_mv psrr_worst_pct_mv}]
+        set at_1mhz [lindex $rows end 1]
+        if {abs($at_1mhz / [dict get $printed psrr_1mhz_pct_mv] - 1) > 1e-3} {
+            error "supply_rejection.txt gives $at_1mhz at 1 MHz, the bench printed [dict get $printed psrr_1mhz_pct_mv]"
+        }
+        figure supply_rejection "worst up to 1 MHz, $corner" "extracted" \
+            [format %.3f [dict get $printed psrr_worst_pct_mv]] "% per mV"
+        lappend columns [modelfit::column $rows 1]
+        set frequencies [modelfit::column $rows 0]
+        lappend commands [dict get $run command]
+    }
+    set rows {}
+    set index 0
+    foreach f $frequencies {
+        lappend rows [list $f {*}[lmap column $columns {lindex $column $index}]]
+        incr index
+    }
+    write_rows [file join $work plots supply_rejection.dat] "frequency $corners" $rows
+    plot supply_rejection [list "Extracted: [lindex $commands 0] and the same at" \
+        "    [join [lrange $corners 1 end] {, }] (10 nA, range L, 1 mV on every block's supply)"]
+}
+
 # MAIN
 proc datasheet::main {} {
     variable work
@@ -675,9 +715,10 @@ proc datasheet::main {} {
     frequency $model_command
     step $model_command
     noise
+    supply
 
     # every plot is made before any reaches doc/
-    foreach name {out_vs_light frequency_response step_response noise_spectrum} {
+    foreach name {out_vs_light frequency_response step_response noise_spectrum supply_rejection} {
         file copy -force [file join $work png $name.png] [file join doc $name.png]
     }
 

@@ -6,7 +6,8 @@
 # only under the photodiode marker. This script extracts CELL as the sign-off
 # does (flat, capacitance to every net, no resistance) and adds the two diodes,
 # sized from the well nodes of Magic's own .ext file, so that the netlist
-# carries the junctions that the schematic carries. Its output is generated:
+# carries the junctions that the schematic carries. The p-well junction's
+# capacitance then comes from its diode, in place of Magic's. Its output is generated:
 # rebuilt by make, never committed.
 #
 # The p-well diode's bottom is folded into its perimeter term at 0.91 um per
@@ -42,7 +43,6 @@ ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
 extract all
-ext2spice -o $cell.spice
 
 # the .ext file: its scale, node lines and merges
 set f [open $cell.ext]
@@ -75,6 +75,23 @@ if {[llength $pwell] != 1 || [llength $dnwell] != 1} {
           [llength $pwell] and [llength $dnwell]"
     exit 1
 }
+# The p-well to deep n-well junction's capacitance is the diode's: Magic's own
+# capacitance across that junction is dropped before the netlist is written,
+# so that it is not counted twice.
+set kept {}
+set dropped 0.0
+foreach line $ext {
+    if {[lindex $line 0] eq "cap" && [lsort [lrange $line 1 2]] eq [lsort [list [lindex $pwell 0 0] [lindex $dnwell 0 0]]]} {
+        set dropped [expr {$dropped + [lindex $line 3]}]
+        continue
+    }
+    lappend kept $line
+}
+set f [open $cell.ext w]
+puts -nonewline $f [join $kept \n]
+close $f
+ext2spice -o $cell.spice
+
 proc net {merged name} {
     while {[dict exists $merged $name]} { set name [dict get $merged $name] }
     return $name
@@ -124,5 +141,6 @@ foreach line $lines {
 }
 close $o
 puts "well_diodes: p-well $pnet [format %.2f [expr {$pa * $a2}]] um2 [format %.2f [expr {$pp * $um}]] um,\
-      deep n-well $dnet [format %.2f $ps_area] um2 [format %.2f $ps_perim] um, substrate $snet"
+      deep n-well $dnet [format %.2f $ps_area] um2 [format %.2f $ps_perim] um, substrate $snet,\
+      [format %.2f [expr {$dropped / 1000.0}]] fF of Magic's across the p-well junction dropped"
 quit -noprompt
