@@ -1082,7 +1082,7 @@ signoff/scarlet_cone.toml`` of the macro's revision, every block extracted:
   (row leakage, at most 10 pA).
 - range_sense: range L's trip current is 5.72 to 9.08 nA on its block bench
   (row threshold_l, 5.5 to 9.4 nA). With range_sense drawn ABOVE follows a
-  20% step in 43.8 to 83.2 us (27 to 57 us on its schematic, limit 100 us),
+  20% step in 43.8 to 83.3 us (27 to 57 us on its schematic, limit 100 us),
   its supply current reaches 0.27 uA at fast_hot (0.19 uA before) and the
   thresholds move by at most 0.1 nA.
 - The benches' standard cells (the logic inputs on ABOVE and SINK_ON and
@@ -1095,13 +1095,14 @@ the margins work:
 =============================  =========  ======  =========  ========  =========  ========
 Figure                         Aim        tt      slow_cold  slow_hot  fast_cold  fast_hot
 =============================  =========  ======  =========  ========  =========  ========
-stability_l (deg)              >= 50      59.67   50.98      60.66     63.85      79.77
+stability_l (deg)              >= 50      59.69   51.00      60.67     63.87      79.78
 noise (%)                      <= 0.120   0.1104  0.1149     0.1123    0.1101     0.1056
-above_kick (mV)                <= 0.2     0.0043  0.0034     0.0032    0.0059     0.0089
+above_kick (mV)                <= 0.2     0.0044  0.0034     0.0032    0.0059     0.0071
 =============================  =========  ======  =========  ========  =========  ========
 
-Against the run with only loop_amp and feedback drawn, stability_l lost
-0.02 deg at slow_cold and the noise row did not move in its third digit.
+Against the run with only loop_amp and feedback drawn, stability_l at
+slow_cold is unchanged at 51.0 deg and the noise row did not move in its
+third digit.
 The 28 fF of VG left for the drawing was used for about 14 fF: 8.5 fF of
 the follower's wiring, 0.55 fF of pd_sink's and 5.4 fF of the macro's
 routes.
@@ -1122,10 +1123,26 @@ VBP_SENSE 12.6, VBN_SENSE 3.9, OUT 2.4, SENSE 15.8 and RANGE 16.6 (the net's
 total less the blocks' own, from the macro's extraction), and the top level's
 estimated loads were raised or lowered to these, rounded up by a quarter.
 
-On the whole extracted macro overshoot_l_top is 12.22, 19.26, 11.69, 9.22
+On the whole extracted macro overshoot_l_top is 12.21, 19.25, 11.69, 9.22
 and 1.21% at tt, slow_cold, slow_hot, fast_cold and fast_hot (``signoff run
-signoff/scarlet_cone_macro.toml``), against 12.34, 19.39, 11.80, 9.34 and
-1.25% with the estimated routes.
+signoff/scarlet_cone_macro.toml``), against 12.33, 19.38, 11.79, 9.33 and
+1.26% with the estimated routes.
+
+Supply rejection with every block drawn (aim not met). 1 mV of ripple on
+every supply imitates 0.501% of contrast per mV at slow_cold, worst at 398
+kHz (``signoff sim signoff/scarlet_cone.toml supply_rejection --corner
+slow_cold``), against the aim of at most 0.5% per mV; the other corners give
+0.35 to 0.44. With every block on its schematic and the same route loads the
+figure is 0.416, and with only bias_ref back on its schematic 0.437, while the
+follower, pd_sink or range_sense alone on the schematic leave it at 0.49 to
+0.50 (scratch configurations that drop one layout key, not committed). The
+drawn bias_ref therefore carries most of the rise: its extraction puts 15 fF
+from VBP to VSS and 5.6 fF from VBP to the mirror gate, and wiring on the
+mirror gate, none of which the schematic has. No attempt at a fix is made in
+this revision; the aim stands open in signoff/pending. The follower's
+extraction first counted its p-well junction twice, as Magic's 24.5 fF and as
+the diode's own capacitance, which gave 0.502; tools/well_diodes.tcl now
+drops Magic's capacitance across that junction.
 
 Failures on the way, each found by the macro's DRC or LVS:
 

@@ -277,15 +277,15 @@ extracted. Another command is named where one was used.
        block_feedback print VG's capacitance on range L (``cvg_l_ff``,
        ``cvg_pd_ff``); the macro's extraction
      - closed: with every block drawn and extracted and the route loads
-       taken from the macro's extraction, stability_l is 50.98 deg and the
+       taken from the macro's extraction, stability_l is 51.00 deg and the
        noise row 0.1149% at slow_cold, the worst corners, against the aims
        of 50 deg and 0.120% (48.9 deg and 0.131% before the margins work),
        and the 10 nA bandwidth is 63.2 kHz at fast_hot (``signoff run
        --release signoff/scarlet_cone.toml`` of the macro's revision). The
        drawn follower, pd_sink and the macro's routes add about 14 fF to VG
        of the 28 fF left for them. On the whole extracted macro
-       overshoot_l_top, the row that VG's wiring moves most, is 19.26% at
-       slow_cold against 19.39% with the estimated routes (``signoff run
+       overshoot_l_top, the row that VG's wiring moves most, is 19.25% at
+       slow_cold against 19.38% with the estimated routes (``signoff run
        signoff/scarlet_cone_macro.toml``)
    * - R28
      - The automatic change down ends a 10.24 ms release and can fall at any

@@ -24,8 +24,11 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
 
-    # height from the cell's aspect ratio
+    # height from the cell's aspect ratio; a tall cell keeps its height to the
+    # given size and narrows instead
     box = view.active_cellview().cell.dbbox()
+    if box.height() > box.width():
+        width = max(200, int(width * box.width() / box.height()))
     height = max(200, int(width * box.height() / box.width()) + 40)
     view.save_image(png, width, height)
 
