@@ -127,7 +127,7 @@ Before range_sense had bias lines of its own, ABOVE's edges moved OUT by 0.6 to 
 - Each replica's share of the photocurrent should stay within 2% of its value at the bottom of its range (an aim, printed as a stretch row). It moves 1.3 to 3.0% over range L and 3.8 to 4.1% over range H, because the sense diode lowers SENSE by about 0.26 V over a range and the replicas' drain-induced barrier lowering follows. The thresholds still stay inside their aims, since the comparison is made at one current on each range. The attempts are in doc/design_notes.rst (Replica share over the range).
 - After the function bench's change from range L to range H at 10 nA, 900 us after power-up, OUT settles within 1 mV in 31.8 us at slow_cold against the aim of 30 us (17.1 to 26.5 us at the other corners). Power-up leaves C_c's plate 0.32 V below VG, and three attempts to bring it to VG are recorded in doc/design_notes.rst (CC_TOP after power-up).
 - Supply rejection: at slow_cold 1 mV of ripple imitates 0.501% of contrast per mV at 398 kHz, against the aim of at most 0.5% per mV (above). The drawn bias_ref carries most of the rise since the revision before; no attempt at a fix is made in this revision.
-- The follower's LVS, and with it the macro's, cannot match the follower's two well diodes, which Magic's sky130 deck does not extract; the project's extraction with the diodes stands in (section Layout). This is the one item of signoff/pending whose reason starts with 'tool:'.
+- The follower's LVS, and with it the macro's, cannot match the follower's two well diodes, which Magic's sky130 deck does not extract; the project's extraction with the diodes stands in (section Layout). These are the two rows of signoff/pending whose reason starts with 'tool:'.
 
 ## Layout
 
@@ -193,13 +193,13 @@ range_ctrl is hardened by the kit's OpenROAD flow (`make flow`, sky130hd): 125 c
 
 ## Model and datasheet
 
-models/scarlet_cone.va is a Verilog-A model of the whole IP for OpenVAF, continuous-time only. It carries the feedback transistor's EKV law on each range with its own body coefficient, the loop amplifier's trip voltage as a cubic in VG with its transconductance and output capacitance, the capacitance from VG to PD (C_c on range H), and the follower's gain, offset and output resistance. Its parameters are never typed in. The model bench (tools/model_bench.tcl, bench `model`) runs loop_amp, feedback and follower at the corner it is given, fits every parameter from those runs, and compares the model with the whole circuit's transistors over both range sweeps. Its largest difference is the row model_agreement. The planted fault that ties feedback's RANGE to VSS in the top level moves range H by 84 to 102 mV and fails that row (faults check of the CI run).
+models/scarlet_cone.va is a Verilog-A model of the whole IP for OpenVAF, continuous-time only. It carries the feedback transistor's EKV law on each range with its own body coefficient, the loop amplifier's trip voltage as a cubic in VG with its transconductance and output capacitance, the capacitance from VG to PD (C_c on range H), and the follower's gain, offset and output resistance. Its parameters are never typed in. The model bench (tools/model_bench.tcl, bench `model`) runs loop_amp, feedback and follower at the corner it is given, fits every parameter from those runs, and compares the model with the whole circuit's transistors over both range sweeps. Its largest difference is the row model_agreement. The planted fault that ties feedback's RANGE to VSS in the top level moves range H by 85 to 103 mV and fails that row (faults check of the run of the results table).
 
 doc/datasheet.md gives every row at the five corners, the model's parameters at each corner, the macro, and plots of OUT against light, the frequency and step responses, the noise spectrum and the supply rejection. `make datasheet` remakes its plots and tables from fresh runs that each plot names.
 
 ## Sign-off
 
-The project needs the `signoff` command. Only a last line of SIGNOFF PASS is signed off. signoff/scarlet_cone.toml judges every row of the specification at the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), the mismatch rows, the model's agreement, the project's own rows on automatic ranging (range_threshold, auto_range) and on range_ctrl (its testbench and its flow), and the three faults (two in the circuit, one in range_ctrl), with every block of the IP and the benches' standard cells taken from their layouts. CI runs it under the release bars (`signoff run --release signoff/scarlet_cone.toml`), where nothing may stand open, and it ends with SIGNOFF PASS. signoff/bias_ref.toml, loop_amp.toml, feedback.toml, follower.toml, pd_sink.toml and range_sense.toml, of kind analog, run DRC, LVS, extraction and their own row on one drawn block each, at the same corners from signoff/include/corners.toml, and signoff/scarlet_cone_macro.toml does the same for the whole macro with its LEF. All of them end with SIGNOFF PASS except follower.toml and scarlet_cone_macro.toml, which end SIGNOFF OPEN on the follower's well diodes in LVS, the one item of signoff/pending whose reason starts with 'tool:' (section Layout). loop_amp's configuration also plants the layout fault. The other tools are ngspice 45 with the sky130A models under $PDK_ROOT and its d_cosim code model, Icarus Verilog for range_ctrl, Yosys and OpenROAD with the kit's stock flow under $FLOW_HOME, OpenVAF for the Verilog-A model, Magic 8.3 and Netgen for the layouts, KLayout's Python module for the layout pictures, gnuplot (Debian's gnuplot-nox, installed by `make datasheet`) for the datasheet's plots, and Tcl 8.6 with tcltest.
+The project needs the `signoff` command. Only a last line of SIGNOFF PASS is signed off. signoff/scarlet_cone.toml judges every row of the specification at the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), the mismatch rows, the model's agreement, the project's own rows on automatic ranging (range_threshold, auto_range) and on range_ctrl (its testbench and its flow), and the three faults (two in the circuit, one in range_ctrl), with every block of the IP and the benches' standard cells taken from their layouts. CI runs it under the release bars (`signoff run --release signoff/scarlet_cone.toml`), where nothing may stand open, and it ends with SIGNOFF PASS. signoff/bias_ref.toml, loop_amp.toml, feedback.toml, follower.toml, pd_sink.toml and range_sense.toml, of kind analog, run DRC, LVS, extraction and their own row on one drawn block each, at the same corners from signoff/include/corners.toml, and signoff/scarlet_cone_macro.toml does the same for the whole macro with its LEF. All of them end with SIGNOFF PASS except follower.toml and scarlet_cone_macro.toml, which end SIGNOFF OPEN on the follower's well diodes in LVS, the two rows of signoff/pending whose reason starts with 'tool:', one for each configuration (section Layout). loop_amp's configuration also plants the layout fault. The other tools are ngspice 45 with the sky130A models under $PDK_ROOT and its d_cosim code model, Icarus Verilog for range_ctrl, Yosys and OpenROAD with the kit's stock flow under $FLOW_HOME, OpenVAF for the Verilog-A model, Magic 8.3 and Netgen for the layouts, KLayout's Python module for the layout pictures, gnuplot (Debian's gnuplot-nox, installed by `make datasheet`) for the datasheet's plots, and Tcl 8.6 with tcltest.
 
 Set-up commands:
 
@@ -214,7 +214,7 @@ make flow     # range_ctrl through the kit's OpenROAD flow into build/flow/
 make range_ctrl_tb  # range_ctrl's self-checking testbench
 ```
 
-`make signoff` builds the layouts and the logic and runs the sign-off of the whole IP. `.ci/run` builds the layouts and range_ctrl, runs the flow and the tests and then every configuration in signoff/; CI_TIME `make char`, `make blocks`, `make powerup` and `make psrr` run the single-device, block, power-up and supply rejection benches at every corner. `make datasheet` remakes the datasheet's plots and tables. `make crossings` runs every row and block bench, range_threshold, above_kick and supply_rejection at the supply crossings (ff at 1.62 V and ss at 1.98 V, at 0 C and 70 C) and with the passives against the transistors, and writes doc/crossings.md; it was last run on the revision before bias_ref, follower, pd_sink, range_sense and the macro were drawn, and not on this one. `make rangeheld` changes range after the lead capacitor's plate has rested for half a second on range L.
+`make signoff` builds the layouts and the logic and runs the sign-off of the whole IP. `.ci/run` builds the layouts and range_ctrl, runs the flow and the tests and then every configuration in signoff/; a whole run on a clean clone of this revision with an empty HOME took 22 min 10 s of wall time and 120 min of CPU time on 8 cores, most of it the models configuration's 17 minutes (auto_range's 16 ms transients on extracted blocks). The follower's and the macro's configurations end SIGNOFF OPEN on their tool rows (above), which .ci/run accepts for those two alone when LVS is their only open check. `make char`, `make blocks`, `make powerup` and `make psrr` run the single-device, block, power-up and supply rejection benches at every corner. `make datasheet` remakes the datasheet's plots and tables. `make crossings` runs every row and block bench, range_threshold, above_kick and supply_rejection at the supply crossings (ff at 1.62 V and ss at 1.98 V, at 0 C and 70 C) and with the passives against the transistors, and writes doc/crossings.md; it was last run on the revision before bias_ref, follower, pd_sink, range_sense and the macro were drawn, and not on this one. `make rangeheld` changes range after the lead capacitor's plate has rested for half a second on range L.
 
 ## Repository
 
