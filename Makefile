@@ -72,6 +72,10 @@ cases:
 # drawn blocks, from their Magic scripts
 layout: $(BLOCK_GDS) build/layout/scarlet_cone.gds build/own/follower.spice build/own/scarlet_cone.spice
 
+# the scripts share their helpers
+$(BLOCK_GDS) build/layout/scarlet_cone.gds: layout/helpers.tcl
+build/layout/pd_sink.gds build/layout/range_sense.gds: layout/rows.tcl
+
 # the macro places the blocks' GDS and writes its LEF beside its own
 build/layout/scarlet_cone.gds: $(BLOCK_GDS)
 build/layout/scarlet_cone.lef: build/layout/scarlet_cone.gds

@@ -3,63 +3,12 @@ load bias_ref -silent
 
 # HELPERS
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc patch {layer x y dx dy} {
-    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-}
-
-# generated device, centred on (cx, cy)
-proc place {name device cx cy args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [um [expr {$cx - ($x2 - $x1) / 400.0}]] [um [expr {$cy - ($y2 - $y1) / 400.0}]]
-    select clear
-}
-
-proc via1 {x y} {
-    patch m1 $x $y 0.16 0.13
-    patch m2 $x $y 0.16 0.13
-    patch via1 $x $y 0.13 0.13
-}
-
-proc via2 {x y} {
-    patch m2 $x $y 0.14 0.185
-    patch m3 $x $y 0.165 0.165
-    patch via2 $x $y 0.14 0.14
-}
-
-proc via3 {x y} {
-    patch m3 $x $y 0.16 0.19
-    patch m4 $x $y 0.2 0.2
-    patch via3 $x $y 0.16 0.16
-}
-
-# guard ring (li) up to metal2
-proc tap {x y} {
-    patch viali $x $y 0.085 0.085
-    via1 $x $y
-}
+source layout/helpers.tcl
 
 # guard ring (li) to a metal1 pad above or below it
 proc ringlink {x pad ring half} {
     rect m1 [expr {$x - $half}] $pad [expr {$x + $half}] [expr {$ring + ($ring > $pad ? 0.145 : -0.145)}]
     patch viali $x $ring 0.085 0.085
-}
-
-proc pin {name layer x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make
 }
 
 # ROUTING
@@ -97,7 +46,7 @@ proc column {x y1 y2 {net ""}} {
 proc drop {x y channel net {from m1}} {
     set ty [reach $channel $net $x]
     if {$from eq "m1"} {
-        via1 $x $y
+        via1 $x $y x
     }
     column $x $y $ty $net
     via2 $x $ty
@@ -206,7 +155,7 @@ proc row {rowName list x0 y side params strip bar ringY channel outside} {
         if {$slot % 2 == 0} {
             set xr [expr {$x + $::pitchUnit / 2}]
             set yr [expr {$y + $side * $ringY}]
-            tap $xr $yr
+            tap $xr $yr x
             drop $xr $yr $channel $::rowRail($rowName) m2
         }
         incr slot
@@ -286,8 +235,8 @@ for {set r 0} {$r < 3} {incr r} {
         foreach net [lindex $pairRows $index] dx {-1.145 1.145} {
             set xd [expr {$x + $dx}]
             rect m2 [expr {$xd - 0.14}] [expr {$y - 4.45}] [expr {$xd + 0.14}] [expr {$y + 4.45}]
-            via1 $xd [expr {$y - 4.2}]
-            via1 $xd [expr {$y + 4.2}]
+            via1 $xd [expr {$y - 4.2}] x
+            via1 $xd [expr {$y + 4.2}] x
             via2 $xd [expr {$y + [dict get $rowTrack $net]}]
             dict lappend far $net $xd
         }
@@ -308,7 +257,7 @@ for {set r 0} {$r < 3} {incr r} {
     }
 
     # ring to VSS
-    tap $ringLeft $y
+    tap $ringLeft $y x
     rect m2 [expr {$pairColumn(VSS) - 0.14}] [expr {$y - 0.13}] $ringLeft [expr {$y + 0.13}]
 }
 
@@ -320,7 +269,7 @@ foreach {y1 y2} [list \
         [expr {$yPair + $pitchPairY + 5.16}] [expr {$yPair + 2 * $pitchPairY - 5.16}] \
         [expr {$yPair + 2 * $pitchPairY + 5.16}] [expr {$yPair + 2 * $pitchPairY + 5.39}]] {
     rect m1 [expr {$pairColumn(gate_n) - 0.16}] $y1 $lastGate $y2
-    via1 $pairColumn(gate_n) [expr {($y1 + $y2) / 2}]
+    via1 $pairColumn(gate_n) [expr {($y1 + $y2) / 2}] x
 }
 
 set yPairTop [expr {$yPair + 2 * $pitchPairY}]
@@ -351,7 +300,7 @@ foreach i {0 5} {
     ringlink [strip $xRes 1.17 6 $i] [expr {$padBottom - 0.9}] [expr {$yRes - 21.145}] 0.295
 }
 drop [strip $xRes 1.17 6 1] $padBottom B source_k
-tap $xRes [expr {$yRes - 21.145}]
+tap $xRes [expr {$yRes - 21.145}] x
 drop $xRes [expr {$yRes - 21.145}] B VSS m2
 
 # FILTER RESISTOR
@@ -370,10 +319,10 @@ foreach i {0 4} {
 }
 drop [strip $xFilter 0.83 5 1] $padTop A mirror_gate
 set x [strip $xFilter 0.83 5 3]
-via1 $x $padBottom
+via1 $x $padBottom x
 rect m2 [expr {$x - 0.14}] [expr {$padBottom - 0.13}] $xVbpRiser [expr {$padBottom + 0.13}]
 drop $xVbpRiser $padBottom A VBP m2
-tap $xFilter [expr {$yFilter - 27.645}]
+tap $xFilter [expr {$yFilter - 27.645}] x
 drop $xFilter [expr {$yFilter - 27.645}] B VSS m2
 
 # START-UP
@@ -395,13 +344,13 @@ foreach {name left right} $stackNets {
     place $name sky130_fd_pr__pfet_01v8 $xStack $y w 0.42 l 20
     foreach net [list $left $right] dx {-10.145 10.145} {
         set xd [expr {$xStack + $dx}]
-        via1 $xd $y
+        via1 $xd $y x
         if {[dict exists $ends $net]} {
             column $xd [dict get $ends $net] $y
         }
         dict set ends $net $y
     }
-    via1 $xStack [expr {$y + 0.53}]
+    via1 $xStack [expr {$y + 0.53}] x
     incr k
 }
 set yTop [expr {$yStack + 5 * $pitchStack}]
@@ -410,18 +359,18 @@ column [expr {$xStack - 10.145}] $yStack $detectY
 via2 [expr {$xStack - 10.145}] $detectY
 column $xStack [expr {$yTop + 0.53}] [reach B VSS $xStack]
 via2 $xStack [lindex [dict get $tracks B,VSS] 0]
-tap [expr {$xStack - 5.0}] [expr {$yTop + 1.04}]
+tap [expr {$xStack - 5.0}] [expr {$yTop + 1.04}] x
 drop [expr {$xStack - 5.0}] [expr {$yTop + 1.04}] A VDD m2
 rect nwell [expr {$xStack - 11.0}] [expr {$yStack - 1.3}] [expr {$xStack + 11.0}] [expr {$yTop + 1.3}]
 
 # XMSTART, gate on the detect track, drain up to mirror_gate
 place start sky130_fd_pr__nfet_01v8 $xStart $yStart w 0.42 l 1
-via1 $xStart $detectY
+via1 $xStart $detectY x
 via2 $xStart $detectY
 rect m3 [expr {$detectX - 0.17}] [expr {$detectY - 0.17}] [expr {$xStart + 0.17}] [expr {$detectY + 0.17}]
 drop [expr {$xStart + 0.645}] $yStart A mirror_gate
 drop [expr {$xStart - 0.645}] $yStart B VSS
-tap [expr {$xStart + 1.215}] [expr {$yStart - 0.995}]
+tap [expr {$xStart + 1.215}] [expr {$yStart - 0.995}] x
 drop [expr {$xStart + 1.215}] [expr {$yStart - 0.995}] B VSS m2
 
 # VBP CAPACITOR

@@ -3,52 +3,7 @@ load feedback -silent
 
 # HELPERS
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# generated device, centered on (cx, cy)
-proc place {name device cx cy args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [um [expr {$cx - ($x2 - $x1) / 400.0}]] [um [expr {$cy - ($y2 - $y1) / 400.0}]]
-    select clear
-}
-
-proc patch {layer x y dx dy} {
-    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-}
-
-proc via1 {x y} {
-    patch m1 $x $y 0.13 0.16
-    patch m2 $x $y 0.14 0.16
-    patch via1 $x $y 0.13 0.13
-}
-
-proc via2 {x y} {
-    patch m2 $x $y 0.14 0.185
-    patch m3 $x $y 0.165 0.165
-    patch via2 $x $y 0.14 0.14
-}
-
-proc via3 {x y} {
-    patch m3 $x $y 0.16 0.19
-    patch m4 $x $y 0.2 0.2
-    patch via3 $x $y 0.16 0.16
-}
-
-# guard ring up to metal2
-proc tap {x y} {
-    via1 $x $y
-    patch viali $x $y 0.085 0.085
-}
+source layout/helpers.tcl
 
 proc track {y x1 x2} {
     rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
@@ -68,12 +23,6 @@ proc gate {x pad y} {
 # horizontal local interconnect, for taps and rings
 proc strap {x1 x2 y half} {
     rect li [expr {min($x1, $x2) - 0.085}] [expr {$y - $half}] [expr {max($x1, $x2) + 0.085}] [expr {$y + $half}]
-}
-
-proc pin {name layer x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make
 }
 
 # FLOORPLAN

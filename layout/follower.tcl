@@ -3,34 +3,7 @@ load follower -silent
 
 # HELPERS
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# generated device, centred on (cx, cy)
-proc place {name device cx cy args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [um [expr {$cx - ($x2 - $x1) / 400.0}]] [um [expr {$cy - ($y2 - $y1) / 400.0}]]
-    select clear
-}
-
-proc patch {layer x y dx dy} {
-    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-}
-
-proc via1 {x y} {
-    patch m1 $x $y 0.13 0.16
-    patch m2 $x $y 0.14 0.16
-    patch via1 $x $y 0.13 0.13
-}
+source layout/helpers.tcl
 
 proc hbar {layer y x1 x2 {half 0.14}} {
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
@@ -38,12 +11,6 @@ proc hbar {layer y x1 x2 {half 0.14}} {
 
 proc vbar {layer x y1 y2 {half 0.14}} {
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc pin {name layer x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make
 }
 
 # FLOORPLAN

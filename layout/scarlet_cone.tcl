@@ -49,32 +49,17 @@ set yt 109.0
 
 # HELPERS
 
-proc um {value} {
-    return [format %.3fum $value]
-}
+source layout/helpers.tcl
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc patch {layer x y dx dy} {
-    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-}
-
-# one via, with its two metals' landing pads
-proc via {n x y} {
-    switch $n {
-        1 { patch m1 $x $y 0.13 0.16; patch m2 $x $y 0.14 0.16; patch via1 $x $y 0.13 0.13 }
-        2 { patch m2 $x $y 0.14 0.185; patch m3 $x $y 0.165 0.165; patch via2 $x $y 0.14 0.14 }
-        3 { patch m3 $x $y 0.16 0.19; patch m4 $x $y 0.2 0.2; patch via3 $x $y 0.16 0.16 }
-        4 { patch m4 $x $y 0.59 0.59; patch m5 $x $y 0.71 0.71; patch via4 $x $y 0.59 0.59 }
-    }
+proc via4 {x y} {
+    patch m4 $x $y 0.59 0.59
+    patch m5 $x $y 0.71 0.71
+    patch via4 $x $y 0.59 0.59
 }
 
 # stacked vias from metal `from` up to metal `to`
 proc stack {x y from to} {
-    for {set n $from} {$n < $to} {incr n} { via $n $x $y }
+    for {set n $from} {$n < $to} {incr n} { via$n $x $y }
     # a metal3 or metal4 pad between two vias is grown to the minimum area
     for {set n [expr {max($from + 1, 3)}]} {$n < $to} {incr n} { patch m$n $x $y 0.25 0.25 }
 }
@@ -96,15 +81,9 @@ proc vwire {layer x y1 y2} {
     rect $layer [expr {$x - $h}] $a [expr {$x + $h}] $b
 }
 
-proc pin {name layer x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make
-}
-
 # A block with its own origin at (ox, oy): N as drawn, FX mirrored left to
 # right, FY upside down, R180 turned half round.
-proc place {blk orient ox oy} {
+proc block {blk orient ox oy} {
     lassign $::bbox($blk) x1 y1 x2 y2
     set s [cif scale out]
     foreach v {x1 y1 x2 y2} { set $v [expr {[set $v] * $s}] }
@@ -122,13 +101,13 @@ proc place {blk orient ox oy} {
 
 # PLACEMENT (block origins)
 
-place feedback    N    0        30.0
-place loop_amp    N    0        48.2     ;# 1.65 um above feedback's top edge
-place pd_sink     N    36.95    67.3     ;# VG port on the VG spine, PD port on the PD spine
-place follower    R180 26.7     77.0     ;# VG port at its lower right, OUT at the top; its
+block feedback    N    0        30.0
+block loop_amp    N    0        48.2     ;# 1.65 um above feedback's top edge
+block pd_sink     N    36.95    67.3     ;# VG port on the VG spine, PD port on the PD spine
+block follower    R180 26.7     77.0     ;# VG port at its lower right, OUT at the top; its
                                          ;# deep n-well 4.5 um from loop_amp's and pd_sink's n-wells
-place range_sense FY   -70.0    97.24    ;# SENSE, VBN_SENSE and VDD at the bottom
-place bias_ref    FX   -78.17   10.0     ;# ports on the right edge, toward range_sense
+block range_sense FY   -70.0    97.24    ;# SENSE, VBN_SENSE and VDD at the bottom
+block bias_ref    FX   -78.17   10.0     ;# ports on the right edge, toward range_sense
 
 # PD
 # feedback's PD bus (y 35.37..38.10) up to loop_amp's input strip (42.80..43.06)
@@ -144,7 +123,7 @@ rect m2 44.865 66.0 45.145 67.6
 
 # VG
 # feedback's VG track (y 28.43..28.77) to loop_amp's lower VG strip (51.05..51.35)
-via 3 38.0 28.6
+via3 38.0 28.6
 vwire m4 38.0 28.6 66.1
 stack 38.0 51.2 2 4
 # on to pd_sink's VG gate (x 37.77..38.23 from y 67.0) and the follower's
@@ -179,12 +158,12 @@ pin ABOVE m2 -29.815 [expr {$yt - 0.2}]
 # SENSE: feedback's SENSE track (to x 82.3 at y 35.0) to range_sense's SENSE
 # (x -52.59..-52.31, bottom edge 14.0), under the core
 hwire m3 35.0 82.0 89.7
-via 3 89.5 35.0
+via3 89.5 35.0
 vwire m4 89.5 12.0 35.0
-via 3 89.5 12.0
+via3 89.5 12.0
 hwire m3 12.0 -52.45 89.7
 rect m2 -52.59 11.8 -52.31 14.3
-via 2 -52.45 12.0
+via2 -52.45 12.0
 
 # OUT: the follower's OUT (x 26.56..26.84, top edge 84.745) up to the top edge
 rect m1 26.55 84.5 26.85 85.6
@@ -199,50 +178,50 @@ pin SINK_ON m3 [expr {$xr - 0.15}] 78.6
 # BIAS LINES from bias_ref's ports at x -78.0 (metal3 at y 19.8, 20.5, 21.9, 81.9)
 # VBN_SENSE down and under range_sense's bottom edge to its port (x -61.19..-60.91)
 hwire m3 19.8 -78.2 -74.8
-via 3 -75.0 19.8
+via3 -75.0 19.8
 vwire m4 -75.0 12.8 19.8
-via 3 -75.0 12.8
+via3 -75.0 12.8
 hwire m3 12.8 -75.2 -60.9
 rect m2 -61.19 12.6 -60.91 14.3
-via 2 -61.05 12.8
+via2 -61.05 12.8
 # VBN up beside range_sense, over it on metal4 to the follower (x 19.46..19.74
 # from y 69.255), and over the top to pd_sink (x 53.855..54.135 from y 67.0),
 # clear of pd_sink's capacitor
 hwire m3 21.9 -78.2 -71.8
-via 3 -72.0 21.9
+via3 -72.0 21.9
 vwire m4 -72.0 21.9 100.5
 hwire m4 66.3 -72.0 19.6
 stack 19.6 66.3 1 4
 rect m1 19.46 66.1 19.74 69.5
-via 3 -72.0 100.5
+via3 -72.0 100.5
 hwire m3 100.5 -72.0 76.2
-via 3 76.0 100.5
+via3 76.0 100.5
 vwire m4 76.0 66.6 100.5
 hwire m4 66.6 53.995 76.0
 stack 53.995 66.6 2 4
 rect m2 53.855 66.5 54.135 67.6
 # VBP_SENSE up beside range_sense and over its top to its port (x -46.9..-46.62)
 hwire m3 20.5 -78.2 -73.3
-via 3 -73.5 20.5
+via3 -73.5 20.5
 vwire m4 -73.5 20.5 99.6
-via 3 -73.5 99.6
+via3 -73.5 99.6
 hwire m3 99.6 -73.5 -46.6
 rect m2 -46.9 97.3 -46.62 99.8
-via 2 -46.76 99.6
+via2 -46.76 99.6
 # VBP up and over the top, down over the follower to loop_amp's VBP strip
 # (x 6.665..78.555, y 55.945..56.175) and down to pd_sink's VBP (x 42.62..42.88
 # at its top edge, 84.7)
 hwire m3 81.9 -78.2 -76.4
-via 3 -76.6 81.9
+via3 -76.6 81.9
 vwire m4 -76.6 81.9 101.5
-via 3 -76.6 101.5
+via3 -76.6 101.5
 hwire m3 101.5 -76.6 42.75
-via 3 8.5 101.5
+via3 8.5 101.5
 vwire m4 8.5 70.0 101.5
-via 3 8.5 70.0
+via3 8.5 70.0
 vwire m3 8.5 56.06 70.0
 stack 8.5 56.06 1 3
-via 3 42.75 101.5
+via3 42.75 101.5
 vwire m4 42.75 85.3 101.5
 rect m1 42.62 84.4 42.88 85.5
 stack 42.75 85.3 1 4
@@ -256,24 +235,24 @@ foreach {y} [list $vddTop $vssTop $vssBot $vddBot] { hwire m5 $y $xl $xr }
 # the rails of a net joined at the ends, on metal4 under the other rail
 # (VSS at the left end, down bias_ref's far side, VDD at the right end)
 vwire m4 -186.97 $vssBot $vssTop
-via 4 -186.97 $vssBot
-via 4 -186.97 $vssTop
+via4 -186.97 $vssBot
+via4 -186.97 $vssTop
 vwire m4 93.0 $vddBot $vddTop
-via 4 93.0 $vddBot
-via 4 93.0 $vddTop
+via4 93.0 $vddBot
+via4 93.0 $vddTop
 pin VDD m5 [expr {$xl + 0.5}] $vddTop
 pin VSS m5 [expr {$xl + 0.5}] $vssTop
 
 # a metal4 drop from a block's supply point to a rail
 proc drop {x y rail} {
     vwire m4 $x [expr {min($y, $rail)}] [expr {max($y, $rail)}]
-    via 4 $x $rail
+    via4 $x $rail
 }
 
 # bias_ref: its VDD and VSS strips tapped at their far ends, inside the block
-via 3 -179.57 81.2
+via3 -179.57 81.2
 drop -179.57 81.2 $vddTop
-via 3 -186.97 17.0
+via3 -186.97 17.0
 # range_sense: VDD at its bottom (x -39.2..-38.9), VSS at its top (x -59.8..-59.5)
 rect m1 -39.2 13.2 -38.9 14.5
 stack -39.05 13.4 1 4
@@ -293,7 +272,7 @@ stack 60.0 32.8 2 4
 drop 60.0 32.8 $vddBot
 stack 37.735 26.05 1 3
 hwire m3 26.05 37.7 43.2
-via 3 43.0 26.05
+via3 43.0 26.05
 # follower: VDD on its right edge (x 24.19..32.545, y 74.84..75.16), VSS on its left
 rect m2 32.3 74.84 34.0 75.16
 stack 33.8 75.0 2 4
@@ -307,7 +286,7 @@ drop 38.95 85.4 $vddTop
 rect m1 68.86 65.4 69.16 67.3
 stack 69.01 65.6 1 3
 hwire m3 65.6 68.9 80.2
-via 3 80.0 65.6
+via3 80.0 65.6
 drop 80.0 65.6 $vssTop
 
 # the macro's outline, for the LEF
