@@ -51,9 +51,10 @@ XCF CC_TOP PD sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 XCCP CC_TOP RANGE_B GATE_H VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CC_TOP HOLD
-* On range L, CC_TOP waits near VG's DC level, so that a change to range H moves
-* it by tens of mV instead of by VG. Two diode-connected PMOS in antiparallel,
-* wells on CC_TOP, give 2 to 14 pS near zero bias, far below kappa*g_s at 1 nA.
+* On range L, CC_TOP waits within a few hundred mV of VG's DC level, so that a
+* change to range H moves it by that much instead of by VG. Two diode-connected
+* PMOS in antiparallel, wells on CC_TOP, give 2 to 14 pS near zero bias, far
+* below kappa*g_s at 1 nA.
 XPR1 VG CC_TOP CC_TOP CC_TOP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPR2 CC_TOP VG VG CC_TOP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -324,3 +324,10 @@ extracted. Another command is named where one was used.
      - closed: block_pd_sink unchanged at tt; OUT within 1 mV 82.5 to 99.2 us
        after the start of the ramp at 1 nA and 37.7 to 52.5 us at 10 nA on
        range H
+   * - R31
+     - Review runs: other power-ups and light histories settle more slowly
+       than the documented range-change figures.
+     - low
+     - Figures named with the function bench's sequence.
+     - function bench; ``make rangeheld``
+     - closed in the documents; nothing rerun

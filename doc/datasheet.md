@@ -57,7 +57,7 @@ OUT follows ln(I) with a slope of 72 to 91 mV per decade over the corners and a 
 
 The input pole moves with the photocurrent, so the bandwidth scales with the light on each range. At 10 nA on range L it is 63 to 111 kHz over the corners.
 
-RANGE may be changed at any time. Each lead capacitor's plate rests near VG while its range is idle, so a change moves it by tens of mV rather than by VG. After a change OUT settles within 1 mV in 17.1 to 31.8 us from L to H at 10 nA and in 4.1 to 10.6 us after the other changes at 10 and 100 nA, and PD leaves its hold point by at most 12.9 mV (function bench of the run below, five corners). The 31.8 us at slow_cold comes from the plate of C_c, which power-up leaves 0.32 V below VG (see Not met).
+RANGE may be changed at any time. Each lead capacitor's plate is held within a few hundred mV of VG while its range is idle, so a change moves it by that much rather than by VG: C_c's plate rests 101 to 273 mV above VG after half a second on range L (`make rangeheld`, run with loop_amp and feedback extracted before the other blocks were drawn, with no later run recorded; design notes, Range change after CC_TOP has rested), and the function bench's power-up leaves it 0.32 V below VG at slow_cold. In the function bench's sequence (a 20 us supply ramp from the DC operating point at 0 V of supply with 1 nA on PD, 10, 100 and 10 nA on range L, then L to H at 10 nA 900 us after the start of the ramp, H to L at 100 nA, L to H at 100 nA and H to L at 10 nA) OUT settles within 1 mV in 17.1 to 31.8 us after the change from L to H at 10 nA and in 4.1 to 10.6 us after the other three, and PD leaves its hold point by at most 12.9 mV (function bench of the run below, five corners). These figures depend on the light since power-up and on how long the range has been idle: after half a second on range L at 10 nA a change to range H takes PD up to 17.3 mV below its hold point (fast_hot, the same `make rangeheld` run). The 31.8 us at slow_cold comes from the plate of C_c (see Not met).
 
 At power-up VBP starts at VDD with its filter capacitor, so the load units come on with the reference and PD is not charged past its hold point. If the feedback transistor does leave charge on PD, the pd_sink cell pulls a VBN-mirrored 140 to 280 nA from PD until VG is back near its operating level, so that the loop, and not the photocurrent, finishes the recovery. The sink is off in normal operation and leaks at most 1.47 pA at fast_hot. OUT is within 1 mV of its final value 38 to 100 us after the start of a 20 us supply ramp, at 1 nA on range L and 10 nA on range H, at every corner (`make powerup` on this revision). The reference itself is within 5% of its final current 22.1 to 30.5 us after the start of the ramp (row startup).
 
@@ -226,6 +226,6 @@ Parameters at each corner, from the same run as the results table:
 - The noise stretch (0.08% rms contrast) is missed at every corner, with 0.106 to 0.115%. The feedback transistor alone gives 0.097% in the kit's noise model, so the stretch is out of reach with this device in this kit. The binding noise row (0.15%) is met at every corner.
 - The model's peaking and overshoot at the top of range H are higher than the transistors' (13.3% against 9.8% at tt). VG's capacitance on range H falls with frequency, which the model's single capacitor cannot follow (design notes). DC agreement, the row that the model is judged on, is met.
 - Each sense replica's share of the photocurrent moves 1.3 to 3.0% over range L and 3.8 to 4.1% over range H, against an aim of 2%. The thresholds stay inside their aims (design notes, Replica share over the range).
-- After a change from range L to range H at 10 nA, 900 us after power-up, OUT settles within 1 mV in 31.8 us at slow_cold against an aim of 30 us, because power-up leaves C_c's plate 0.32 V below VG (design notes, CC_TOP after power-up).
+- After the function bench's change from range L to range H at 10 nA, 900 us after power-up, OUT settles within 1 mV in 31.8 us at slow_cold against an aim of 30 us, because that bench's power-up leaves C_c's plate 0.32 V below VG (design notes, CC_TOP after power-up). 31.8 us is the function bench's figure: a power-up under 10 nA with every node at 0 V settles more slowly, at tt as well as at slow_cold (design review, R31); no bench of the project runs that sequence, so no figure is given for it.
 - Supply ripple at slow_cold imitates 0.501% of contrast per mV at 398 kHz against an aim of at most 0.5% per mV, since bias_ref was drawn (design notes, Every block drawn, and the macro).
 - The follower's LVS cannot match its two well diodes, which Magic's sky130 deck does not extract; the project's extraction with the diodes stands in (section Layout).
