@@ -53,7 +53,7 @@ The logic block range_ctrl (sky130_fd_sc_hd, 1.8 V):
 | pd_sink | 140 to 280 nA nfet_01v8 sink on PD, mirrored from VBN and switched at its gate by a latch that sets while VG is near ground and releases once VG is back near its operating level; the latch state leaves on SINK_ON through an inverter of its own | drawn, extracted |
 | range_sense | the replica current from VDD through a diode-connected pfet_01v8_lvt pair in weak inversion, mirrored twice onto a node that a stack of nfet_01v8 units on VBN_SENSE pulls down (ten units on range L, 21 on range H); ABOVE shorts a tenth of the stack out, so the node snaps from rail to rail, and leaves through a Schmitt inverter starved from VBP_SENSE and VBN_SENSE | drawn, extracted |
 
-The large lead capacitor holds the phase margin at the top of range H, where the amplifier's gain of about 30 is twice what the loop can take without it. Range L has a lead of its own, 33 fF, which buys 1.6 degrees at the top of range L for 5% of the bandwidth at 10 nA, and the bandwidth stays above 60 kHz. While its range is idle each capacitor's plate is held within a few hundred mV of VG, so that a range change moves it by that much rather than by VG (the large capacitor's plate rests 101 to 273 mV above VG after half a second on range L in `make rangeheld`, and the function bench's power-up leaves it 0.32 V below VG at slow_cold), and the load units are switched at their drains so that none of their stored charge reaches VG. After the function bench's change of range at 10 nA, 900 us after power-up, OUT is back within 1 mV in at most 26.5 us at four corners and 31.8 us at slow_cold (not met against the 30 us aim, see below); the figures depend on the light since power-up and on how long the range has been idle (Results). VBP reaches the load units through an RC filter referred to VDD, so that supply ripple does not reach VG through their V_SG. After power-up OUT is within 1 mV of its final value 83 to 100 us after the start of a 20 us supply ramp at 1 nA on range L, and 38 to 53 us at 10 nA on range H (`make powerup` on this revision). pd_sink clears any charge that the feedback transistor leaves on PD.
+The large lead capacitor holds the phase margin at the top of range H, where the amplifier's gain of about 30 is twice what the loop can take without it. Range L has a lead of its own, 33 fF, which buys 1.6 degrees at the top of range L for 5% of the bandwidth at 10 nA, and the bandwidth stays above 60 kHz. While its range is idle each capacitor's plate is held within a few hundred mV of VG, so that a range change moves it by that much rather than by VG (the large capacitor's plate rests 101 to 273 mV above VG after half a second on range L in `make rangeheld`, and the function bench's power-up leaves it 0.32 V below VG at slow_cold), and the load units are switched at their drains so that none of their stored charge reaches VG. How fast OUT settles after a change, and what that depends on, is under Results. VBP reaches the load units through an RC filter referred to VDD, so that supply ripple does not reach VG through their V_SG. After power-up OUT is within 1 mV of its final value 83 to 100 us after the start of a 20 us supply ramp at 1 nA on range L, and 38 to 53 us at 10 nA on range H (`make powerup` on this revision). pd_sink clears any charge that the feedback transistor leaves on PD.
 
 ## Automatic range selection
 
@@ -125,7 +125,7 @@ Before range_sense had bias lines of its own, ABOVE's edges moved OUT by 0.6 to 
 ### Not met
 
 - Each replica's share of the photocurrent should stay within 2% of its value at the bottom of its range (an aim, printed as a stretch row). It moves 1.3 to 3.0% over range L and 3.8 to 4.1% over range H, because the sense diode lowers SENSE by about 0.26 V over a range and the replicas' drain-induced barrier lowering follows. The thresholds still stay inside their aims, since the comparison is made at one current on each range. The attempts are in doc/design_notes.rst (Replica share over the range).
-- After the function bench's change from range L to range H at 10 nA, 900 us after power-up, OUT settles within 1 mV in 31.8 us at slow_cold against the aim of 30 us (17.1 to 26.5 us at the other corners). 31.8 us is the function bench's figure: a power-up under 10 nA with every node at 0 V settles more slowly, at tt as well as at slow_cold (design review, R31); no bench of the project runs that sequence, so no figure is given for it. The function bench's power-up leaves C_c's plate 0.32 V below VG, and three attempts to bring it to VG are recorded in doc/design_notes.rst (CC_TOP after power-up).
+- After the function bench's change from range L to range H at 10 nA, 900 us after power-up, OUT settles within 1 mV in 31.8 us at slow_cold against the aim of 30 us (17.1 to 26.5 us at the other corners). A power-up under 10 nA with every node at 0 V settles more slowly, at tt as well as at slow_cold (design review, R31); no bench of the project runs that sequence, so no figure is given for it. The function bench's power-up leaves C_c's plate 0.32 V below VG, and three attempts to bring it to VG are recorded in doc/design_notes.rst (CC_TOP after power-up).
 - Supply rejection: at slow_cold 1 mV of ripple imitates 0.501% of contrast per mV at 398 kHz, against the aim of at most 0.5% per mV (above). The drawn bias_ref carries most of the rise since the revision before; no attempt at a fix is made in this revision.
 - The follower's LVS, and with it the macro's, cannot match the follower's two well diodes, which Magic's sky130 deck does not extract; the project's extraction with the diodes stands in (section Layout). These are the two rows of signoff/pending whose reason starts with 'tool:'.
 

@@ -226,6 +226,6 @@ Parameters at each corner, from the same run as the results table:
 - The noise stretch (0.08% rms contrast) is missed at every corner, with 0.106 to 0.115%. The feedback transistor alone gives 0.097% in the kit's noise model, so the stretch is out of reach with this device in this kit. The binding noise row (0.15%) is met at every corner.
 - The model's peaking and overshoot at the top of range H are higher than the transistors' (13.3% against 9.8% at tt). VG's capacitance on range H falls with frequency, which the model's single capacitor cannot follow (design notes). DC agreement, the row that the model is judged on, is met.
 - Each sense replica's share of the photocurrent moves 1.3 to 3.0% over range L and 3.8 to 4.1% over range H, against an aim of 2%. The thresholds stay inside their aims (design notes, Replica share over the range).
-- After the function bench's change from range L to range H at 10 nA, 900 us after power-up, OUT settles within 1 mV in 31.8 us at slow_cold against an aim of 30 us, because that bench's power-up leaves C_c's plate 0.32 V below VG (design notes, CC_TOP after power-up). 31.8 us is the function bench's figure: a power-up under 10 nA with every node at 0 V settles more slowly, at tt as well as at slow_cold (design review, R31); no bench of the project runs that sequence, so no figure is given for it.
+- After the function bench's change from range L to range H at 10 nA, 900 us after power-up, OUT settles within 1 mV in 31.8 us at slow_cold against an aim of 30 us, because that bench's power-up leaves C_c's plate 0.32 V below VG (design notes, CC_TOP after power-up). A power-up under 10 nA with every node at 0 V settles more slowly, at tt as well as at slow_cold (design review, R31); no bench of the project runs that sequence, so no figure is given for it.
 - Supply ripple at slow_cold imitates 0.501% of contrast per mV at 398 kHz against an aim of at most 0.5% per mV, since bias_ref was drawn (design notes, Every block drawn, and the macro).
 - The follower's LVS cannot match its two well diodes, which Magic's sky130 deck does not extract; the project's extraction with the diodes stands in (section Layout).
