@@ -214,7 +214,7 @@ make flow     # range_ctrl through the kit's OpenROAD flow into build/flow/
 make range_ctrl_tb  # range_ctrl's self-checking testbench
 ```
 
-`make signoff` builds the layouts and the logic and runs the sign-off of the whole IP. `.ci/run` builds the layouts and range_ctrl, runs the flow and the tests and then every configuration in signoff/; a whole run on a clean clone of this revision with an empty HOME took 21 min 22 s of wall time and 112 min of CPU time on 8 cores, most of it the models configuration's 17 minutes (auto_range's 16 ms transients on extracted blocks). The follower's and the macro's configurations end SIGNOFF OPEN on their tool rows (above), which .ci/run accepts for those two alone when LVS is their only open check. `make char`, `make blocks`, `make powerup` and `make psrr` run the single-device, block, power-up and supply rejection benches at every corner. `make datasheet` remakes the datasheet's plots and tables. `make crossings` runs every row and block bench, range_threshold, above_kick and supply_rejection at the supply crossings (ff at 1.62 V and ss at 1.98 V, at 0 C and 70 C) and with the passives against the transistors, and writes doc/crossings.md; it was last run on the revision before bias_ref, follower, pd_sink, range_sense and the macro were drawn, and not on this one. `make rangeheld` changes range after the lead capacitor's plate has rested for half a second on range L.
+`make signoff` builds the layouts and the logic and runs the sign-off of the whole IP. `.ci/run` builds the layouts and range_ctrl, runs the flow and the tests and then every configuration in signoff/; a whole run on a clean clone of this revision with an empty HOME took 22 min 5 s of wall time and 116 min of CPU time on 8 cores, most of it the models configuration's 17 minutes (auto_range's 16 ms transients on extracted blocks). The follower's and the macro's configurations end SIGNOFF OPEN on their tool rows (above), which .ci/run accepts for those two alone when LVS is their only open check. `make char`, `make blocks`, `make powerup` and `make psrr` run the single-device, block, power-up and supply rejection benches at every corner. `make datasheet` remakes the datasheet's plots and tables. `make crossings` runs every row and block bench, range_threshold, above_kick and supply_rejection at the supply crossings (ff at 1.62 V and ss at 1.98 V, at 0 C and 70 C) and with the passives against the transistors, and writes doc/crossings.md; it was last run on the revision before bias_ref, follower, pd_sink, range_sense and the macro were drawn, and not on this one. `make rangeheld` changes range after the lead capacitor's plate has rested for half a second on range L.
 
 ## Repository
 
